@@ -1,4 +1,13 @@
 * Amplifier testbench core: bias, phase drivers and sc_amp at code 128, out into the ADC and preamp
+* Every leaf block is included, because a configuration of a drawn block lists that block alone.
+.include $ROOT/circuit/bias.spice
+.include $ROOT/circuit/pnp_pair.spice
+.include $ROOT/circuit/ota.spice
+.include $ROOT/circuit/trim_dac.spice
+.include $ROOT/circuit/cap_array.spice
+.include $ROOT/circuit/switches.spice
+.include $ROOT/circuit/phase_drivers.spice
+.include $ROOT/circuit/preamp.spice
 .include $ROOT/circuit/sc_amp.spice
 vdd vdd 0 {vdd}
 .include $ROOT/benches/include/vcm.inc
