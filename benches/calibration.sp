@@ -23,13 +23,16 @@ xbtv5 tv5raw 0 0 vbench vbench tv5 sky130_fd_sc_hd__buf_2
 xbtv6 tv6raw 0 0 vbench vbench tv6 sky130_fd_sc_hd__buf_2
 xbtv7 tv7raw 0 0 vbench vbench tv7 sky130_fd_sc_hd__buf_2
 
+* no recalibration request
+rrecal recal 0 1k
+
 .csparam vfull={vdd}
 
-.tran 2n 37u
+.tran 2n 41u
 .control
-save v(out) v(vcm) v(ready) v(en) v(xdut.cal) v(xdut.strobe)
+save v(out) v(vcm) v(ready) v(en) v(xdut.cal) v(xdut.strobe) v(xdut.e1) v(xdut.e8)
 + v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(t7)
-let tstop = 37u
+let tstop = 41u
 
 * calibration, up to ready
 stop when v(ready) > $&vhalf
@@ -94,7 +97,7 @@ end
 * every amplify phase, sampled 2 ns before phi2 falls, with the code and whether e1 was on
 * both phases
 let period = 2
-while period < 37
+while period < 41
   let tsample = period*1u - 2n
   meas tran vout find v(out) at=$&tsample
   meas tran vref find v(vcm) at=$&tsample
@@ -121,6 +124,13 @@ while period < 37
   echo "sample $&tsample $&sampled $&zero $&isready $&out_uv"
   let period = period + 1
 end
+
+* dVBE in the last amplify phase, for the gain
+let tlast = 40u - 2n
+meas tran vbe1 find v(xdut.e1) at=$&tlast
+meas tran vbe8 find v(xdut.e8) at=$&tlast
+let dvbe_uv = 1e6*(vbe1 - vbe8)
+echo "dvbe_uv = $&dvbe_uv"
 
 * the step of out across each strobe before ready, over the comparator's decision time
 let period = 2

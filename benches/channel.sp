@@ -3,7 +3,8 @@ Coetherm whole channel: enable, calibration, PTAT output
 .model coetherm_cal_cosim d_cosim(simulation="ivlng" sim_args=["$ROOT/build/logic/coetherm_cal.vvp"] delay=0.3n)
 .include $ROOT/benches/include/channel.inc
 
-* test override off
+* test override and recalibration off
+rrecal recal 0 1k
 rforce trim_force 0 1k
 rtv0 tv0 0 1k
 rtv1 tv1 0 1k

@@ -1,5 +1,5 @@
 * Coetherm top level: bias, pnp pair, amplifier, comparator and calibration logic
-.subckt coetherm vdd vss en phi1 phi2 vcm out ready trim_force
+.subckt coetherm vdd vss en recal phi1 phi2 vcm out ready sat trim_force
 + tv0 tv1 tv2 tv3 tv4 tv5 tv6 tv7 t0 t1 t2 t3 t4 t5 t6 t7
 
 xbias en vbp vbq vbpd vbn vbnc vbpc ibp vdd vss bias
@@ -12,8 +12,8 @@ xpre out vcm swap swapb pp pn ibp vdd vss preamp
 xcmp pp pn strobe dec vdd vss comparator
 
 * calibration logic; the bench deck supplies the model card coetherm_cal_cosim
-xlogic vdd vss clkl en dec trim_force tv0 tv1 tv2 tv3 tv4 tv5 tv6 tv7
-+ t0 t1 t2 t3 t4 t5 t6 t7 swap swapb cal calb ready cal_logic
+xlogic vdd vss clkl en recal dec trim_force tv0 tv1 tv2 tv3 tv4 tv5 tv6 tv7
++ t0 t1 t2 t3 t4 t5 t6 t7 swap swapb cal calb ready sat cal_logic
 
 * wire loads, estimated
 cwout out vss 20f

@@ -32,10 +32,10 @@ proc edit_line {text prefix replacement} {
     return [join $lines \n]
 }
 
-set names {offset_uv offset_signed_uv offset_untrimmed_uv offset_untrimmed_signed_uv crossing_code code_error_lsb kick_uv}
-set expected {30.0000 30.0000 500.0000 -500.0000 100.2500 0.2500 80.0000}
+set names {offset_uv offset_signed_uv offset_untrimmed_uv offset_untrimmed_signed_uv crossing_code code_error_lsb kick_uv gain}
+set expected {30.1564 30.1564 502.6061 -502.6061 100.2500 0.2500 80.0000 4.9741}
 
-test known-answer {offsets referred by the gain of 5, crossing between forced codes, worst kick} -body {
+test known-answer {offsets referred by the measured gain, crossing between forced codes, worst kick} -body {
     rounded [figures_of [read_case known.log]] $names
 } -result $expected
 
@@ -50,14 +50,14 @@ test kick-sign {the worst kick is taken by magnitude, whichever sign} -body {
 } -result 80.0000
 
 test kick-after-searches {a strobe after the verify cycle is left out} -body {
-    set text [edit_line [read_case known.log] "kick 8.0017e-06" "kick 25.0017e-06 900 -900"]
+    set text [edit_line [read_case known.log] "kick 4.0017e-06" "kick 25.0017e-06 900 -900"]
     rounded [figures_of $text] kick_uv
 } -result 80.0000
 
 test negative-offset {a negative verify output gives a positive offset and a negative signed one} -body {
     set text [edit_line [read_case known.log] "sample 2.4998e-05" "sample 2.4998e-05 100 1 0 -150"]
     rounded [figures_of $text] {offset_uv offset_signed_uv}
-} -result {30.0000 -30.0000}
+} -result {30.1227 -30.1227}
 
 test crossing-below {the crossing left of the read-back code} -body {
     set text [read_case known.log]
@@ -104,7 +104,20 @@ test verify-input {a verify cycle with the input already released fails} -body {
 
 test missing-strobe {a search strobe left out fails} -body {
     figures_of [edit_line [read_case known.log] "kick 15.0017e-06" ""]
-} -returnCodes error -result "15 strobes in the searches, expected 16"
+} -returnCodes error -result "19 strobes in the searches, expected 20"
+
+test missing-dvbe {a log without dVBE fails, so the gain is never assumed} -body {
+    figures_of [edit_line [read_case known.log] "dvbe_uv" ""]
+} -returnCodes error -result "dvbe_uv is missing"
+
+test gain-off {a dVBE that gives a gain far from 5 fails} -body {
+    figures_of [edit_line [read_case known.log] "dvbe_uv" "dvbe_uv = 27000"]
+} -returnCodes error -result "measured gain 9.948 is not near 5"
+
+test settle-strobe {a large kick in the last settle cycle is left out} -body {
+    set text [edit_line [read_case known.log] "kick 4.0017e-06" "kick 4.0017e-06 -900 900"]
+    rounded [figures_of $text] kick_uv
+} -result 80.0000
 
 test empty-log {an empty log fails} -body {
     figures_of ""

@@ -13,7 +13,7 @@ vdd vdd 0 {vdd}
 ven enraw 0 pwl(0 0 1u 0 1.002u {vdd})
 xben enraw 0 0 vbench vbench en sky130_fd_sc_hd__buf_2
 
-xdut vdd 0 en phi1 phi2 vcm out ready trim_force tv0 tv1 tv2 tv3 tv4 tv5 tv6 tv7
+xdut vdd 0 en recal phi1 phi2 vcm out ready sat trim_force tv0 tv1 tv2 tv3 tv4 tv5 tv6 tv7
 + t0 t1 t2 t3 t4 t5 t6 t7 coetherm
 
 * ADC sampling capacitor

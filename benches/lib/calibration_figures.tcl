@@ -1,11 +1,11 @@
 # Calibration figures from the per-period lines that benches/calibration.sp prints
 
 namespace eval calibration {
-    variable amplifier_gain 5.0
     variable period 1e-6
     variable sample_lead 2e-9
     variable mid_code 128
-    variable search_cycles 16
+    # two 8-bit searches and four fine decisions
+    variable decisions 20
 }
 
 proc calibration::number {value what} {
@@ -20,7 +20,7 @@ proc calibration::parse_log {text} {
     set run [dict create samples {} kicks {}]
     foreach line [split $text \n] {
         set line [string trim $line]
-        if {[regexp {^(ready_s|readback_code)\s*=\s*(\S+)$} $line -> name value]} {
+        if {[regexp {^(ready_s|readback_code|dvbe_uv)\s*=\s*(\S+)$} $line -> name value]} {
             dict set run $name [number $value $name]
         } elseif {[regexp {^sample(\s|$)} $line]} {
             if {[llength $line] != 6} {
@@ -42,7 +42,7 @@ proc calibration::parse_log {text} {
             dict lappend run kicks [list $t $up $down]
         }
     }
-    foreach name {ready_s readback_code} {
+    foreach name {ready_s readback_code dvbe_uv} {
         if {![dict exists $run $name]} {
             return -code error "$name is missing"
         }
@@ -94,10 +94,9 @@ proc calibration::crossing {forced readback} {
 }
 
 proc calibration::figures {run} {
-    variable amplifier_gain
     variable period
     variable mid_code
-    variable search_cycles
+    variable decisions
 
     set readback [expr {int([dict get $run readback_code])}]
     set ready_period [expr {int(floor([dict get $run ready_s] / $period + 1e-6))}]
@@ -110,7 +109,7 @@ proc calibration::figures {run} {
     set verify_uv $out_uv
 
     # last settle cycle, before the first search
-    set settle_end [expr {$ready_period - $search_cycles - 1}]
+    set settle_end [expr {$ready_period - $decisions - 1}]
     lassign [sample_at $run $settle_end] - code zero ready out_uv
     if {!$zero || $ready || $code != $mid_code} {
         return -code error "last settle cycle has code $code, zero input $zero, ready $ready"
@@ -135,8 +134,24 @@ proc calibration::figures {run} {
     }
     set cross [crossing $forced_points $readback]
 
-    # strobes of the two searches
-    set from [expr {($ready_period - $search_cycles) * $period - 10e-9}]
+    # gain from the last amplify phase, released, against dVBE at the same moment
+    set ptat {}
+    foreach sample [dict get $run samples] {
+        lassign $sample t code zero ready out_uv
+        if {!$zero && $ready && ($ptat eq {} || $t > [lindex $ptat 0])} {
+            set ptat $sample
+        }
+    }
+    if {$ptat eq {}} {
+        return -code error "no amplify phase with the input released"
+    }
+    set gain [expr {(double([lindex $ptat 4]) - $verify_uv) / double([dict get $run dvbe_uv])}]
+    if {$gain < 4.0 || $gain > 6.0} {
+        return -code error "measured gain [format %.4g $gain] is not near 5"
+    }
+
+    # strobes of the searches and the fine phase
+    set from [expr {($ready_period - $decisions) * $period - 10e-9}]
     set to [expr {($ready_period - 1) * $period + 20e-9}]
     set kick {}
     set count 0
@@ -152,15 +167,16 @@ proc calibration::figures {run} {
             }
         }
     }
-    if {$count != $search_cycles} {
-        return -code error "$count strobes in the searches, expected $search_cycles"
+    if {$count != $decisions} {
+        return -code error "$count strobes in the searches, expected $decisions"
     }
 
     return [dict create \
-        offset_uv [expr {abs($verify_uv) / $amplifier_gain}] \
-        offset_signed_uv [expr {$verify_uv / $amplifier_gain}] \
-        offset_untrimmed_uv [expr {abs($settle_uv) / $amplifier_gain}] \
-        offset_untrimmed_signed_uv [expr {$settle_uv / $amplifier_gain}] \
+        offset_uv [expr {abs(double($verify_uv)) / $gain}] \
+        offset_signed_uv [expr {$verify_uv / $gain}] \
+        offset_untrimmed_uv [expr {abs(double($settle_uv)) / $gain}] \
+        offset_untrimmed_signed_uv [expr {$settle_uv / $gain}] \
+        gain $gain \
         code [expr {$readback}] \
         crossing_code $cross \
         code_error_lsb [expr {abs($cross - $readback)}] \
