@@ -3,6 +3,12 @@ Coetherm calibration: zero-input offsets and the forced sweep around the read-ba
 .model coetherm_cal_cosim d_cosim(simulation="ivlng" sim_args=["$ROOT/build/logic/coetherm_cal.vvp"] delay=0.3n)
 .include $ROOT/benches/include/channel.inc
 
+* common-mode reference
+.include $ROOT/benches/include/vcm.inc
+
+* IP supply, measured alone
+vdd vdd 0 {vdd}
+
 * trim override, stepped by the control script through kit buffers
 vforce forceraw 0 dc 0
 vtv0 tv0raw 0 dc 0

@@ -3,6 +3,12 @@ Coetherm whole channel: enable, calibration, PTAT output
 .model coetherm_cal_cosim d_cosim(simulation="ivlng" sim_args=["$ROOT/build/logic/coetherm_cal.vvp"] delay=0.3n)
 .include $ROOT/benches/include/channel.inc
 
+* common-mode reference
+.include $ROOT/benches/include/vcm.inc
+
+* IP supply, measured alone
+vdd vdd 0 {vdd}
+
 * test override and recalibration off
 rrecal recal 0 1k
 rforce trim_force 0 1k
@@ -54,6 +60,12 @@ end
 let startup_us = 1e6*(tend1 - ten)
 let drift_uv = 1e6*(vout - vout_early)
 
+* zero-input level of the verify cycle, the last amplify phase before ready
+meas tran tverify when v(phi2)=$&vhalf fall=last to=$&tready
+let tzero = tverify - 2n
+meas tran vzero find v(out) at=$&tzero
+let zero_level_mv = 1e3*(vzero - vref)
+
 * supply current over two whole periods after ready
 meas tran tp0 when v(phi1)=$&vhalf rise=1 from=$&tready
 let tp2 = tp0 + 2u
@@ -83,6 +95,7 @@ else
 end
 echo "supply_ua = $&supply_ua"
 echo "drift_uv = $&drift_uv"
+echo "zero_level_mv = $&zero_level_mv"
 echo "code = $&code"
 .endc
 .end

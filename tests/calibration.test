@@ -119,6 +119,11 @@ test settle-strobe {a large kick in the last settle cycle is left out} -body {
     rounded [figures_of $text] kick_uv
 } -result 80.0000
 
+test swept-offset {the forced sample at the read-back code, after ready, referred by the gain} -body {
+    set text [edit_line [read_case known.log] "sample 30.998e-06" "sample 30.998e-06 100 1 1 -24.8704"]
+    rounded [figures_of $text] offset_swept_signed_uv
+} -result -5.0000
+
 test empty-log {an empty log fails} -body {
     figures_of ""
 } -returnCodes error -result "ready_s is missing"

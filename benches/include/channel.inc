@@ -4,10 +4,7 @@
 .include $ROOT/circuit/cal_logic.spice
 .csparam vhalf={vdd/2}
 
-* IP supply, measured alone
-vdd vdd 0 {vdd}
 .include $ROOT/benches/include/clock.inc
-.include $ROOT/benches/include/vcm.inc
 
 * enable at 1 us
 ven enraw 0 pwl(0 0 1u 0 1.002u {vdd})

@@ -133,6 +133,12 @@ proc calibration::figures {run} {
         return -code error "forced codes $swept, expected $wanted"
     }
     set cross [crossing $forced_points $readback]
+    set swept_uv {}
+    foreach point $forced_points {
+        if {[lindex $point 0] == $readback} {
+            set swept_uv [lindex $point 1]
+        }
+    }
 
     # gain from the last amplify phase, released, against dVBE at the same moment
     set ptat {}
@@ -175,6 +181,7 @@ proc calibration::figures {run} {
         offset_uv [expr {abs(double($verify_uv)) / $gain}] \
         offset_signed_uv [expr {$verify_uv / $gain}] \
         offset_untrimmed_uv [expr {abs(double($settle_uv)) / $gain}] \
+        offset_swept_signed_uv [expr {$swept_uv / $gain}] \
         offset_untrimmed_signed_uv [expr {$settle_uv / $gain}] \
         gain $gain \
         code [expr {$readback}] \
