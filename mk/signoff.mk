@@ -5,9 +5,9 @@ JOBS ?= $(shell nproc)
 VENV := $(BUILD)/venv
 SIM_DIR := $(BUILD)/sim
 
-.PHONY: venv test-calibration test-benches signoff-run
+.PHONY: venv test-figures test-benches test-planted signoff-run
 
-test: test-rtl test-sizing test-calibration test-benches signoff-run
+test: test-rtl test-sizing test-figures test-benches test-planted signoff-run
 
 # plotting only
 venv: $(VENV)/done
@@ -17,33 +17,47 @@ $(VENV)/done:
 	$(VENV)/bin/pip install --no-cache-dir --quiet matplotlib
 	touch $@
 
-# whole channel at tt: calibration code, calibrated offset, PTAT output and a plot
+# whole channel at tt: every figure from the one channel run, and a plot
 sim: rtl venv
 	@mkdir -p $(SIM_DIR)
-	signoff sim $(SIGNOFF_CONFIG) channel calibration --corner tt --samples 0 | tee $(SIM_DIR)/sim.log
+	set -o pipefail; signoff sim $(SIGNOFF_CONFIG) channel --corner tt --samples 0 --out $(SIM_DIR) | tee $(SIM_DIR)/sim.log
 	@grep -Eq '^channel tt: .*ptat_mv=' $(SIM_DIR)/sim.log
-	@grep -Eq '^calibration tt: .*offset_uv=' $(SIM_DIR)/sim.log
 	@echo
-	@sed -n 's/^calibration tt: .*\bcode=\([0-9.]*\).*/calibration code: \1/p' $(SIM_DIR)/sim.log
-	@sed -n 's/^calibration tt: .*\boffset_uv=\([-0-9.e]*\).*/calibrated offset, input-referred: \1 uV/p' $(SIM_DIR)/sim.log
-	@sed -n 's/^channel tt: .*\bptat_mv=\([-0-9.e]*\).*/PTAT output above vcm: \1 mV/p' $(SIM_DIR)/sim.log
+	@echo "From the channel bench, schematic, tt, one run in $(SIM_DIR):"
+	@sed -n 's/^channel tt: .*\bcode=\([0-9.]*\).*/  calibration code held: \1/p' $(SIM_DIR)/sim.log
+	@sed -n 's/^channel tt: .*\bzero_level_mv=\([-0-9.e]*\).*/  output at zero input, verify cycle: \1 mV from vcm/p' $(SIM_DIR)/sim.log
+	@sed -n 's/^channel tt: .*\bptat_mv=\([-0-9.e]*\).*/  PTAT output above vcm: \1 mV/p' $(SIM_DIR)/sim.log
+	@sed -n 's/^channel tt: .*\bptat_error_pct=\([-0-9.e]*\).*/  against 5 kT\/q ln 8: \1 %/p' $(SIM_DIR)/sim.log
+	@sed -n 's/^channel tt: .*\bstartup_us=\([-0-9.e]*\).*/  enable to calibrated output: \1 us/p' $(SIM_DIR)/sim.log
+	@sed -n 's/^channel tt: .*\bsupply_ua=\([-0-9.e]*\).*/  supply current: \1 uA/p' $(SIM_DIR)/sim.log
 	MPLCONFIGDIR=$(CURDIR)/$(VENV)/mpl $(VENV)/bin/python benches/plot/channel_wave.py \
-	    $(BUILD)/signoff/coetherm.sim.channel+calibration/spec/channel/tt/channel_wave.txt \
+	    $(SIM_DIR)/spec/channel/tt/channel_wave.txt \
 	    $(SIM_DIR)/channel_tt.png "Coetherm whole channel, schematic, tt"
 	@echo "plot: $(SIM_DIR)/channel_tt.png"
 
-test-calibration:
+# measurement code of the command benches
+test-figures:
 	tclsh tests/calibration.test
+	tclsh tests/drift.test
 
-# benches that no row reads, at tt
+# benches that no row reads, at tt; each must print only "name=value" figures
+BENCH_FIGURES := ^[a-z_]+ tt: [a-z0-9_]+=[-+0-9.eE]+(\.\.[-+0-9.eE]+)?(, [a-z0-9_]+=[-+0-9.eE]+(\.\.[-+0-9.eE]+)?)*( and [0-9]+ more)?$$
+SHORT_BENCHES := pnp comparator phase_drivers
+
 test-benches: rtl
-	signoff sim $(SIGNOFF_CONFIG) pnp comparator phase_drivers --corner tt | tee $(BUILD)/test-benches.log
-	@for bench in pnp comparator phase_drivers; do \
-	    grep -Eq "^$$bench tt: [a-z]" $(BUILD)/test-benches.log || { echo "$$bench printed no figures"; exit 1; }; \
+	set -o pipefail; signoff sim $(SIGNOFF_CONFIG) $(SHORT_BENCHES) --corner tt --out $(BUILD)/test-benches \
+	    | tee $(BUILD)/test-benches.log
+	@for bench in $(SHORT_BENCHES); do \
+	    grep -E "^$$bench tt: " $(BUILD)/test-benches.log | grep -Eq '$(BENCH_FIGURES)' \
+	        || { echo "$$bench did not print its figures"; exit 1; }; \
 	done
 
+# deliberate test bugs, each applied to a copy, which their targets must catch
+test-planted:
+	bash tests/planted.sh
+
 # the pending list first, so that the verdict is the last line
-signoff-run: rtl test-rtl test-sizing test-calibration test-benches
+signoff-run: rtl test-rtl test-sizing test-figures test-benches test-planted
 	@echo "Pending (signoff/pending):"
 	@cat signoff/pending
 	@echo

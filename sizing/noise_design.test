@@ -74,6 +74,42 @@ test gm-3 {given coefficients reproduce the derived design} -body {
     list $code [within [dict get $b gm_ms] [dict get $a gm_ms] 0.001]
 } -result {0 1}
 
+# Known answers for the final pair, from the design run (-loop_pole 4e6) and its printed
+# coefficients beta = 1.6789e-13, gamma = 0.27981, delta = 1.1659e11 (alpha = epsilon = 0):
+#   c_iss = sqrt(beta / delta) = 1.2000e-12 F
+#   gm = (beta + gamma c + delta c**2) / budget**2 = 6.7155e-13 / 9.61e-10 = 0.69880 mS
+#   ID = gm / (gm/ID) = 0.69880e-3 / 17.8 = 39.26 uA
+# The fit at L = 0.97 um (88% of the way from 0.75 to 1.0): n = 1.30354, ispec = 5.10562e-8 A,
+# cga = 1.83990e-3 F/m2, vt0 = 0.52702 V; UT = 25.865 mV at 27 C.
+#   IC = (1/(n UT gm/ID) - 0.5)**2 - 0.25 = (1.66625 - 0.5)**2 - 0.25 = 1.11014
+#   W L = c_iss / cga = 652.2 um2, W/L = gm / (gm/ID IC ispec) = 692.6
+#   W = sqrt(652.2 * 692.6) = 672.1 um, L = sqrt(652.2 / 692.6) = 0.970 um
+#   VSG = vt0 + 2 n UT ln(exp(sqrt(IC)) - 1) = 0.52702 + 0.06743 * 0.62487 = 0.569 V
+proc design_figures {} {
+    lassign [run_script -loop_pole 4e6] code output
+    if {$code} {
+        return -code error $output
+    }
+    return [read_figures $output {w_um l_um id_ua gm_ms vsg_v}]
+}
+
+test final-1 {drain current} -body {
+    within [dict get [design_figures] id_ua] 39.26 0.005
+} -result 1
+
+test final-2 {transconductance at the rounded geometry} -body {
+    within [dict get [design_figures] gm_ms] 0.6988 0.005
+} -result 1
+
+test final-3 {width and length} -body {
+    set figures [design_figures]
+    list [within [dict get $figures w_um] 672.1 0.005] [within [dict get $figures l_um] 0.970 0.005]
+} -result {1 1}
+
+test final-4 {source-gate voltage, a positive magnitude} -body {
+    within [dict get [design_figures] vsg_v] 0.569 0.005
+} -result 1
+
 # Closed-loop weighting: the integral of 1/(1 + (f/fp)**2) over the band is
 # fp (atan(fmax/fp) - atan(fmin/fp)) = 4e6 * (1.190290 - 0.000025) = 4.76106e6 Hz
 test band-1 {a 4 MHz roll-off integrates to 4.761 MHz} -body {
