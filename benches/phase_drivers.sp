@@ -108,6 +108,8 @@ if failed = 0
   let s1_s8_gap_ns = 1e9 * (min(s8_close, s8b_close) - max(s1_open, s1b_open))
   let clkl_delay_ns = 1e9 * (clkl_rise - phi1_rise)
   let strobe_ready_mv = 1e3 * strobe_ready
+  let strobe_margin_ns = min(strobe_to_s8_ns, min(strobe_to_s1_cal_ns, strobe_to_rst_ns))
+  let nonoverlap_ns = min(s8_s1_gap_ns, s1_s8_gap_ns)
   echo strobe_delay_ns = $&strobe_delay_ns
   echo strobe_to_s8_ns = $&strobe_to_s8_ns
   echo strobe_to_s1_cal_ns = $&strobe_to_s1_cal_ns
@@ -119,6 +121,8 @@ if failed = 0
   echo s1_s8_gap_ns = $&s1_s8_gap_ns
   echo clkl_delay_ns = $&clkl_delay_ns
   echo strobe_ready_mv = $&strobe_ready_mv
+  echo strobe_margin_ns = $&strobe_margin_ns
+  echo nonoverlap_ns = $&nonoverlap_ns
 end
 .endc
 .end

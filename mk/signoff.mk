@@ -57,7 +57,7 @@ test-planted:
 	bash tests/planted.sh
 
 # the pending list first, so that the verdict is the last line
-signoff-run: rtl test-rtl test-sizing test-figures test-benches test-planted
+signoff-run: rtl generated test-rtl test-sizing test-figures test-benches test-planted
 	@echo "Pending (signoff/pending):"
 	@cat signoff/pending
 	@echo

@@ -36,8 +36,13 @@ proc probe {length vds quantity} {
 }
 
 # Deck
+if {![info exists ::env(PDK_ROOT)] || ![file isdirectory [file join $::env(PDK_ROOT) sky130A]]} {
+    puts stderr "fit_ekv: the sky130A kit is not under PDK_ROOT"
+    exit 1
+}
+set library [file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
 set deck [list "* EKV fit sweep, $device, $corner" \
-    ".lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice $corner" \
+    ".lib $library $corner" \
     ".option num_threads=1" \
     ".temp $temperature" \
     "vs s 0 $source_voltage" \
