@@ -1,0 +1,18 @@
+# Short benches at the crossings of the specification's ranges, and the calibration with no
+# clock gap; outside CI, each recorded in doc/crossings.rst
+
+CROSSINGS_CONFIG := benches/crossings/crossings.toml
+CROSSING_CORNERS := ss_res_high,ss_res_low,ff_res_high,ff_res_low,tt_res_high
+CROSSING_BENCHES := bias_start gain settle loop trim comparator
+
+.PHONY: crossings zero-gap
+
+crossings: rtl
+	set -o pipefail; signoff sim $(CROSSINGS_CONFIG) $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) \
+	    --at vdd=1.62,1.98 --at temp=-40,125 --samples 0 --out $(BUILD)/crossings | tee $(BUILD)/crossings.log
+	python3 doc/crossings_table.py crossings $(BUILD)/crossings/spec/table.md "make crossings"
+
+zero-gap: rtl
+	set -o pipefail; signoff sim $(CROSSINGS_CONFIG) calibration_zero_gap --corner tt,ss_cold,ff_hot \
+	    --samples 0 --out $(BUILD)/zero-gap | tee $(BUILD)/zero-gap.log
+	python3 doc/crossings_table.py zero-gap $(BUILD)/zero-gap/spec/table.md "make zero-gap"
