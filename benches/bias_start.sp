@@ -1,5 +1,7 @@
 Coetherm bias start-up from zero current
-.option num_threads=1
+.option num_threads=1 method=gear
+.include $ROOT/circuit/bias.spice
+.include $ROOT/circuit/trim_dac.spice
 vdd vdd 0 {vdd}
 vbench vbench 0 {vdd}
 ven enraw 0 pwl(0 0 1u 0 1.002u {vdd})
@@ -9,21 +11,75 @@ xb en vbp vbq vbpd vbn vbnc vbpc ibp vdd 0 bias
 * comparator reference load
 vmeas vdd ibpm 0
 xload ibp ibp ibpm ibpm sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* OTA tail copy with its gate filter, feeding a copy of the input pair at vcm +- 0.5 mV
+xrt vbp gt 0 sky130_fd_pr__res_high_po_0p35 l=20
+xct vdd gt vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=20 nf=2 ad=5.8 as=5.8 pd=42.3 ps=42.3
+xtail src gt vdd vdd sky130_fd_pr__pfet_01v8 w=256 l=4 nf=32 ad=37.1 as=37.1 pd=290 ps=290
+vinp inp 0 0.4505
+vinn inn 0 0.4495
+xin1 da inp src vdd sky130_fd_pr__pfet_01v8_lvt w=672.18 l=0.97 nf=68 ad=97.5 as=97.5 pd=692 ps=692
+xin2 db inn src vdd sky130_fd_pr__pfet_01v8_lvt w=672.18 l=0.97 nf=68 ad=97.5 as=97.5 pd=692 ps=692
+
+vda da 0 0.3
+vdb db 0 0.3
+
+* trim DAC at code 128, its outputs held near the folding nodes' level
+vfa fa 0 0.3
+vfb fb 0 0.3
+rcode1 lo 0 1k
+rcode2 hi vbench 1k
+xdac lo lo lo lo lo lo lo hi fa fb vbpd vdd 0 trim_dac
+
 .tran 2n 12u
 .control
+save all @m.xb.xm4.msky130_fd_pr__pfet_01v8[id]
 run
 let iref = i(vmeas)
+let itail = i(vda) + i(vdb)
+let ipair = i(vdb) - i(vda)
+let idac = i(vfa) + i(vfb)
+let icore = @m.xb.xm4.msky130_fd_pr__pfet_01v8[id]
 meas tran ifinal avg iref from=11u to=12u
+meas tran core avg icore from=11u to=12u
+meas tran tail avg itail from=11u to=12u
+meas tran pair avg ipair from=11u to=12u
+meas tran dac avg idac from=11u to=12u
 meas tran ten when v(en)={vdd/2} rise=1
 let band = abs(iref/ifinal - 1)
 meas tran tlast when band=0.01 fall=last
-if ifinal > 1e-6 and ten > 0 and tlast > ten
+let core_band = abs(icore/core - 1)
+meas tran tcore when core_band=0.01 fall=last
+let dac_band = abs(idac/dac - 1)
+meas tran tdac when dac_band=0.01 fall=last
+
+* start-up of the core and of the comparator reference copy, whichever is later
+if ifinal > 1e-6 and ten > 0 and tlast > ten and tcore > ten
   let startup_us = (tlast - ten)*1e6
+  if tcore > tlast
+    let startup_us = (tcore - ten)*1e6
+  end
   let ibias_ua = ifinal*1e6
   echo "startup_us = $&startup_us"
   echo "ibias_ua = $&ibias_ua"
 else
   echo "bias_start: no start-up seen"
+end
+
+* core, tail and DAC currents and the pair's gm, from 11 to 12 us
+if core > 1e-6 and tail > 1e-5 and dac > 1e-6 and tdac > ten
+  let core_ua = core*1e6
+  let tail_ua = tail*1e6
+  let gm1_us = pair/1e-3*1e6
+  let dac_ua = dac*1e6
+  let dac_start_us = (tdac - ten)*1e6
+  echo "core_ua = $&core_ua"
+  echo "tail_ua = $&tail_ua"
+  echo "gm1_us = $&gm1_us"
+  echo "dac_ua = $&dac_ua"
+  echo "dac_start_us = $&dac_start_us"
+else
+  echo "bias_start: currents out of range"
 end
 .endc
 .end

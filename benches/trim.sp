@@ -1,5 +1,11 @@
-Coetherm trim DAC span at the OTA input
+Coetherm trim DAC span and linearity at the OTA input
 .option num_threads=1
+.include $ROOT/circuit/bias.spice
+.include $ROOT/circuit/pnp_pair.spice
+.include $ROOT/circuit/ota.spice
+.include $ROOT/circuit/trim_dac.spice
+.include $ROOT/circuit/cap_array.spice
+.include $ROOT/circuit/switches.spice
 .include $ROOT/circuit/sc_amp.spice
 vdd vdd 0 {vdd}
 .include $ROOT/benches/include/vcm.inc
@@ -15,38 +21,84 @@ rs8 s8 0 1k
 rs8b s8b vbench 1k
 rrst rst vbench 1k
 
-* code 128, then 0, then 255, each for 3 us
-vmsb msb 0 pwl(0 {vdd} 3u {vdd} 3.002u 0 6u 0 6.002u {vdd})
-vlow low 0 pwl(0 0 6u 0 6.002u {vdd})
-xb7 msb 0 0 vbench vbench t7 sky130_fd_sc_hd__buf_2
-xb6 low 0 0 vbench vbench t6 sky130_fd_sc_hd__buf_2
-xb5 low 0 0 vbench vbench t5 sky130_fd_sc_hd__buf_2
-xb4 low 0 0 vbench vbench t4 sky130_fd_sc_hd__buf_2
-xb3 low 0 0 vbench vbench t3 sky130_fd_sc_hd__buf_2
-xb2 low 0 0 vbench vbench t2 sky130_fd_sc_hd__buf_2
-xb1 low 0 0 vbench vbench t1 sky130_fd_sc_hd__buf_2
-xb0 low 0 0 vbench vbench t0 sky130_fd_sc_hd__buf_2
+* code bits from static logic levels through 1 kohm; the code is the swept voltage on vcode
+vcode code 0 0
+bb0 b0 0 v = v(vdd) * (floor((v(code) + 0.5) / 1) - 2 * floor((v(code) + 0.5) / 2))
+bb1 b1 0 v = v(vdd) * (floor((v(code) + 0.5) / 2) - 2 * floor((v(code) + 0.5) / 4))
+bb2 b2 0 v = v(vdd) * (floor((v(code) + 0.5) / 4) - 2 * floor((v(code) + 0.5) / 8))
+bb3 b3 0 v = v(vdd) * (floor((v(code) + 0.5) / 8) - 2 * floor((v(code) + 0.5) / 16))
+bb4 b4 0 v = v(vdd) * (floor((v(code) + 0.5) / 16) - 2 * floor((v(code) + 0.5) / 32))
+bb5 b5 0 v = v(vdd) * (floor((v(code) + 0.5) / 32) - 2 * floor((v(code) + 0.5) / 64))
+bb6 b6 0 v = v(vdd) * (floor((v(code) + 0.5) / 64) - 2 * floor((v(code) + 0.5) / 128))
+bb7 b7 0 v = v(vdd) * (floor((v(code) + 0.5) / 128) - 2 * floor((v(code) + 0.5) / 256))
+rt0 t0 b0 1k
+rt1 t1 b1 1k
+rt2 t2 b2 1k
+rt3 t3 b3 1k
+rt4 t4 b4 1k
+rt5 t5 b5 1k
+rt6 t6 b6 1k
+rt7 t7 b7 1k
 
 xamp e1 e8 vcm out s1 s1b s8 s8b rst t0 t1 t2 t3 t4 t5 t6 t7 vbp vbn vbnc vbpc vbpd vdd 0 sc_amp
 cadc out 0 2p
-.tran 5n 9u
+
 .control
-run
-meas tran vmid avg v(out) from=2.5u to=2.99u
-meas tran vlo avg v(out) from=5.5u to=5.99u
-meas tran vhi avg v(out) from=8.5u to=8.99u
-if vmid > 0.2 and vlo > 0.1 and vhi > 0.2
-  let up_mv = (vhi - vmid)*1e3
-  let down_mv = (vmid - vlo)*1e3
-  let span_mv = up_mv
-  if down_mv < up_mv
-    let span_mv = down_mv
+* every code at the corner's temperature
+dc vcode 0 255 1
+let level = v(out)
+let up = level[255] - level[128]
+let down = level[128] - level[0]
+let up_mv = up * 1e3
+let down_mv = down * 1e3
+let span_mv = up_mv
+if down_mv < up_mv
+  let span_mv = down_mv
+end
+let lsb = (level[255] - level[0]) / 255
+let dnl_lsb = 0
+let step = 0
+while step < 255
+  let dnl = abs((level[step + 1] - level[step]) / lsb - 1)
+  if dnl > dnl_lsb
+    let dnl_lsb = dnl
   end
+  let step = step + 1
+end
+if minimum(level) > 0.2 and maximum(level) < 0.8 and lsb > 0
   echo "up_mv = $&up_mv"
   echo "down_mv = $&down_mv"
   echo "span_mv = $&span_mv"
+  echo "dnl_lsb = $&dnl_lsb"
 else
-  echo "trim: output out of range"
+  echo "trim: output out of range at the corner's temperature"
+end
+
+* codes 0, 128 and 255 at both ends of the range
+option temp = -40
+dc vcode 0 255 127.5
+let cold = v(out)
+let span_cold_mv = (cold[2] - cold[1]) * 1e3
+if (cold[1] - cold[0]) * 1e3 < span_cold_mv
+  let span_cold_mv = (cold[1] - cold[0]) * 1e3
+end
+if minimum(cold) > 0.2 and maximum(cold) < 0.8
+  echo "span_cold_mv = $&span_cold_mv"
+else
+  echo "trim: output out of range at -40 C"
+end
+
+option temp = 125
+dc vcode 0 255 127.5
+let hot = v(out)
+let span_hot_mv = (hot[2] - hot[1]) * 1e3
+if (hot[1] - hot[0]) * 1e3 < span_hot_mv
+  let span_hot_mv = (hot[1] - hot[0]) * 1e3
+end
+if minimum(hot) > 0.2 and maximum(hot) < 0.8
+  echo "span_hot_mv = $&span_hot_mv"
+else
+  echo "trim: output out of range at 125 C"
 end
 .endc
 .end

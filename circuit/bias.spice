@@ -1,34 +1,45 @@
-* Coetherm bias: beta multiplier, start-up, enable and mirrors
+* Coetherm bias: weak-inversion beta multiplier, start-up, enable and mirrors
 .subckt bias en vbp vbq vbpd vbn vbnc vbpc ibp vdd vss
 
 * enable inverter
 xenp enb en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xenn enb en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-* beta multiplier core, 5 uA
-* K = 4 in moderate inversion; large areas keep the core's flicker noise off the emitter currents
-xm1 ncore ncore vss vss sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xm2a vbp ncore nsrc vss sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xm2b vbp ncore nsrc vss sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xm2c vbp ncore nsrc vss sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xm2d vbp ncore nsrc vss sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* poly resistor sets the current
-xrs nsrc vss vss sky130_fd_pr__res_high_po_1p41 l=79
+* beta multiplier core, 5 uA at 27 C
+* xm1 and the eight xm2 units run in weak inversion (W/L 40 at 5 uA, gm/Id about 23 /V against
+* a limit near 27), so the core current is n UT ln 8 / R and the input pair's gm follows 1/R.
+xm1 ncore ncore vss vss sky130_fd_pr__nfet_01v8 w=80 l=2 nf=4 ad=23.2 as=23.2 pd=162.32 ps=162.32
+xm2a vbp ncore nsrc vss sky130_fd_pr__nfet_01v8 w=80 l=2 nf=4 ad=23.2 as=23.2 pd=162.32 ps=162.32
+xm2b vbp ncore nsrc vss sky130_fd_pr__nfet_01v8 w=80 l=2 nf=4 ad=23.2 as=23.2 pd=162.32 ps=162.32
+xm2c vbp ncore nsrc vss sky130_fd_pr__nfet_01v8 w=80 l=2 nf=4 ad=23.2 as=23.2 pd=162.32 ps=162.32
+xm2d vbp ncore nsrc vss sky130_fd_pr__nfet_01v8 w=80 l=2 nf=4 ad=23.2 as=23.2 pd=162.32 ps=162.32
+xm2e vbp ncore nsrc vss sky130_fd_pr__nfet_01v8 w=80 l=2 nf=4 ad=23.2 as=23.2 pd=162.32 ps=162.32
+xm2f vbp ncore nsrc vss sky130_fd_pr__nfet_01v8 w=80 l=2 nf=4 ad=23.2 as=23.2 pd=162.32 ps=162.32
+xm2g vbp ncore nsrc vss sky130_fd_pr__nfet_01v8 w=80 l=2 nf=4 ad=23.2 as=23.2 pd=162.32 ps=162.32
+xm2h vbp ncore nsrc vss sky130_fd_pr__nfet_01v8 w=80 l=2 nf=4 ad=23.2 as=23.2 pd=162.32 ps=162.32
+* The core resistor is n+ diffusion, not poly. Its tc1 of 1.4e-3 /K slows the core current's
+* rise with temperature to match the input pair, whose gm/Id in moderate inversion falls more
+* slowly than 1/T: gm1 then moves 2% from -40 to 125 C, against 15% with res_high_po.
+xrs nsrc vss vss sky130_fd_pr__res_generic_nd w=1 l=118
 * PMOS mirror, the unit of every vbp copy
 xm3 ncore vbp vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 nf=2 ad=4.64 as=4.64 pd=33.2 ps=33.2
 xm4 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 nf=2 ad=4.64 as=4.64 pd=33.2 ps=33.2
 
-* start-up: pulls vbp down until ncore conducts
-xs1 vbp st ncore vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* weak pull-up, 30 nA
-xs2 st vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xs3 st ncore vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* start-up
+* xs1 sinks from vbp to vss until ncore conducts. Tied to ncore instead, it stacked the PMOS and
+* NMOS diodes across the supply and left the loop near 40 nA at ss, 1.62 V and -40 C.
+xs1 vbp st vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* pull-up of about 0.1 uA, weak against xs3 at the lowest ncore (0.44 V at ff, 125 C)
+xs2a st vss st1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xs2b st1 vss st2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xs2c st2 vss st3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xs2d st3 vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xs3 st ncore vss vss sky130_fd_pr__nfet_01v8 w=24 l=0.5 nf=4 ad=6.96 as=6.96 pd=50.32 ps=50.32
 xs4 st enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * power-down clamps
 xd1 ncore enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xd2 vbp en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-
 
 * NMOS reference leg, 5 uA
 xm5 vbn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 nf=2 ad=4.64 as=4.64 pd=33.2 ps=33.2
@@ -51,10 +62,30 @@ xm12 vbq vbn vss vss sky130_fd_pr__nfet_01v8 w=6 l=8 ad=1.74 as=1.74 pd=12.58 ps
 xm13 vbq vbq vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xd6 vbq en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* trim DAC gate, 8 uA
-* The DAC's 17 pF of gate must slew about 1 V at start-up, which took 18 us at 1 uA.
-xm14 vbpd vbn vss vss sky130_fd_pr__nfet_01v8 w=9.6 l=8 nf=2 ad=1.39 as=1.39 pd=10.8 ps=10.8
-xm15 vbpd vbpd vdd vdd sky130_fd_pr__pfet_01v8 w=128 l=4 nf=16 ad=18.56 as=18.56 pd=137.3 ps=137.3
+* trim DAC reference, 8 uA at 27 C
+* The DAC step is I / gm1 at the input. gm1 is flat over temperature, so the reference mixes
+* the core's PTAT current (2.8 uA at 27 C) with a VGS / R current (5.4 uA) to stay flat too.
+xm14 vbpd vbn vss vss sky130_fd_pr__nfet_01v8 w=3.56 l=8 ad=1.0324 as=1.0324 pd=7.7 ps=7.7
+
+* VGS / R generator, 2.8 uA in the resistor
+* xv1 sets the CTAT voltage at 1.2 uA. xv1, xv2 and xv4 are low-Vt, and xv2 and xv4 run in weak
+* inversion, so that their stack fits 1.62 V at ss and -40 C.
+xv3 nvg vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xv1 nvg nvs vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xv2 nvd nvg nvs vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16
+xrv nvs vss vss sky130_fd_pr__res_high_po_0p35 l=200
+* folded onto vbpd through two mirrors, 1:1 and 1:2
+xv4 nvd nvd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 nf=4 ad=11.6 as=11.6 pd=82.32 ps=82.32
+xv5 nvm nvd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 nf=4 ad=11.6 as=11.6 pd=82.32 ps=82.32
+xv6 nvm nvm vss vss sky130_fd_pr__nfet_01v8 w=6 l=8 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xv7 vbpd nvm vss vss sky130_fd_pr__nfet_01v8 w=11.6 l=8 nf=2 ad=3.364 as=3.364 pd=24.36 ps=24.36
+xd8 nvg enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xd9 nvd en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xd10 nvm enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* DAC reference diode, 256 fingers of the units' 0.5 um / 16 um, so the full scale equals its current
+* The 23 pF of gate on vbpd slews at the reference's 8 uA; a smaller diode would slow the start-up.
+xm15 vbpd vbpd vdd vdd sky130_fd_pr__pfet_01v8 w=128 l=16 nf=256 ad=37.12 as=37.12 pd=404.48 ps=404.48
 xd7 vbpd en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * comparator reference sink, 5 uA
@@ -72,4 +103,5 @@ cw1 vbp vss 20f
 cw2 vbn vss 20f
 cw3 vbnc vss 10f
 cw4 vbpc vss 10f
+cw5 vbpd vss 20f
 .ends
