@@ -6,7 +6,7 @@ vdd vdd 0 {vdd}
 vbench vbench 0 {vdd}
 ven enraw 0 pwl(0 0 1u 0 1.002u {vdd})
 xben enraw 0 0 vbench vbench en sky130_fd_sc_hd__buf_2
-xb en vbp vbq vbpd vbn vbnc vbpc ibp vdd 0 bias
+xb en vbp vbq vbpd ibp vdd 0 bias
 
 * comparator reference load
 vmeas vdd ibpm 0

@@ -8,7 +8,7 @@ vbench vbench 0 {vdd}
 * The reference's own noise is not the channel's, so its source impedance is noiseless here
 vcmsrc vcmraw 0 0.45
 rcm vcmraw vcm 10k noisy=0
-xbias vbench vbp vbq vbpd vbn vbnc vbpc ibp vdd 0 bias
+xbias vbench vbp vbq vbpd ibp vdd 0 bias
 
 * e1 through a series source, the input that noise is referred to
 xpnp e1p e8 vbq vdd 0 pnp_pair
@@ -23,7 +23,7 @@ vcal calraw 0 {vdd}
 xbcal calraw 0 0 vbench vbench cal sky130_fd_sc_hd__buf_2
 rready ready 0 1k
 xph phi1 phi2 cal ready s1 s1b s8 s8b rst strobe clkl vdd 0 phase_drivers
-xamp e1 e8 vcm out s1 s1b s8 s8b rst t0 t1 t2 t3 t4 t5 t6 t7 vbp vbn vbnc vbpc vbpd vdd 0 sc_amp
+xamp e1 e8 vcm out s1 s1b s8 s8b rst t0 t1 t2 t3 t4 t5 t6 t7 vbp vbpd vdd 0 sc_amp
 
 * trim code, 128 and then 129 for the step
 vtv0 tv0 0 0

@@ -5,7 +5,7 @@ vbench vbench 0 {vdd}
 .include $ROOT/circuit/sc_amp.spice
 .include $ROOT/benches/include/vcm.inc
 .include $ROOT/benches/include/code128.inc
-xbias vbench vbp vbq vbpd vbn vbnc vbpc ibp vdd 0 bias
+xbias vbench vbp vbq vbpd ibp vdd 0 bias
 xpnp e1 e8 vbq vdd 0 pnp_pair
 
 * amplify phase held by static levels
@@ -19,7 +19,7 @@ xph phi1 phi2 cal ready s1 s1b s8 s8b rst strobe clkl vdd 0 phase_drivers
 
 * signal injected in series with the e8 emitter
 vsig e8 e8in dc 0 ac 0
-xamp e1 e8in vcm out s1 s1b s8 s8b rst t0 t1 t2 t3 t4 t5 t6 t7 vbp vbn vbnc vbpc vbpd vdd 0 sc_amp
+xamp e1 e8in vcm out s1 s1b s8 s8b rst t0 t1 t2 t3 t4 t5 t6 t7 vbp vbpd vdd 0 sc_amp
 
 * The summing node holds charge in phi2 and has no DC path, so a noiseless 1 Gohm
 * sets its operating point at the output's, as the reset phase does.

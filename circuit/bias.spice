@@ -1,5 +1,5 @@
 * Coetherm bias: weak-inversion beta multiplier, start-up, enable and mirrors
-.subckt bias en vbp vbq vbpd vbn vbnc vbpc ibp vdd vss
+.subckt bias en vbp vbq vbpd ibp vdd vss
 
 * enable inverter
 xenp enb en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -47,16 +47,6 @@ xm5 vbn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 nf=2 ad=4.64 as=4.64 pd=33.
 xm6 vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=6 l=8 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xd3 vbn enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* NMOS cascode gate, narrow diode
-xm7 vbnc vbp vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 nf=2 ad=4.64 as=4.64 pd=33.2 ps=33.2
-xm8 vbnc vbnc vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xd4 vbnc enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-
-* PMOS cascode gate
-xm10 vbpc vbn vss vss sky130_fd_pr__nfet_01v8 w=6 l=8 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xm11 vbpc vbpc vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xd5 vbpc en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-
 * pnp source gate, 2 uA at L = 8
 xm12 vbq vbn vss vss sky130_fd_pr__nfet_01v8 w=6 l=8 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xm13 vbq vbq vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
@@ -93,15 +83,11 @@ xm16 ibp vbn vss vss sky130_fd_pr__nfet_01v8 w=6 l=8 ad=1.74 as=1.74 pd=12.58 ps
 
 * decoupling of the bias lines; it filters the core's flicker noise below 100 kHz
 xcbn vss vbn vss vss sky130_fd_pr__nfet_01v8 w=20 l=10 nf=2 ad=5.8 as=5.8 pd=42.3 ps=42.3
-xcbnc vss vbnc vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.6 ps=20.6
 xcbp vdd vbp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=10 nf=2 ad=5.8 as=5.8 pd=42.3 ps=42.3
 xcbq vdd vbq vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.6 ps=20.6
-xcbpc vdd vbpc vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.6 ps=20.6
 
 * wire loads, estimated
 cw1 vbp vss 20f
 cw2 vbn vss 20f
-cw3 vbnc vss 10f
-cw4 vbpc vss 10f
-cw5 vbpd vss 20f
+cw3 vbpd vss 20f
 .ends

@@ -2,9 +2,9 @@
 .subckt coetherm vdd vss en recal phi1 phi2 vcm out ready sat trim_force
 + tv0 tv1 tv2 tv3 tv4 tv5 tv6 tv7 t0 t1 t2 t3 t4 t5 t6 t7
 
-xbias en vbp vbq vbpd vbn vbnc vbpc ibp vdd vss bias
+xbias en vbp vbq vbpd ibp vdd vss bias
 xpnp e1 e8 vbq vdd vss pnp_pair
-xamp e1 e8 vcm out s1 s1b s8 s8b rst t0 t1 t2 t3 t4 t5 t6 t7 vbp vbn vbnc vbpc vbpd vdd vss sc_amp
+xamp e1 e8 vcm out s1 s1b s8 s8b rst t0 t1 t2 t3 t4 t5 t6 t7 vbp vbpd vdd vss sc_amp
 xphase phi1 phi2 cal ready s1 s1b s8 s8b rst strobe clkl vdd vss phase_drivers
 
 * comparator: out against vcm

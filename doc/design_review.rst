@@ -35,7 +35,7 @@ the other two by reading the plan and the configuration.
      - 490 ns phases with 10 ns gaps; strobe on phi2's fall, later switch edges at least 5 ns
        behind it, logic clock 20 ns into phi1.
      - Row calibration_code at ss_cold; phase_drivers bench (strobe_to_s8_ns, clkl_delay_ns).
-       The zero-gap crossing run is not built yet and is listed.
+       Rows strobe_margin and switch_nonoverlap; the zero-gap run in doc/crossings.rst.
    * - The noise budget left out the sinks, the mirror and flicker noise (77 to 116 uV).
      - major
      - Closed-loop budget at 27 and 125 C, L of 8 um for the sinks and DAC sources, 15 uA
@@ -46,7 +46,7 @@ the other two by reading the plan and the configuration.
      - major
      - In the offset budget, and to be given in the datasheet as calculated. No row can judge
        it.
-     - Not covered by a run. See the second case below.
+     - Rows decision_noise and decision_noise_sum.
    * - A full 256-code sweep in the calibration run costs 28 CPU minutes a run.
      - major
      - `trim_force` also routes e1 to both phases, and the bench steps four codes either side
@@ -69,19 +69,172 @@ the other two by reading the plan and the configuration.
        then moves by 1.27 mV at the OTA input, 254 uV at the channel's input. Open: a
        recalibration request, or a trim step that holds its size over temperature, is still
        to be designed.
-     - Listed as open. The bench that calibrates, moves temperature and holds 250 uV is not
-       built yet.
+     - Rows offset_held (drift bench) and recal (recal bench), and R4 below.
    * - With 100 uV rms of decision noise beside a 125 uV systematic sum, about one start-up
        in ten exceeds 250 uV.
      - major
      - Holds by the plan's own figures. It was not simulated, because the transient benches
        are noiseless. Open: averaged decisions within the 30 us start-up, and a CI check that
        the systematic sum plus three sigma stays below 250 uV.
-     - Listed as open.
+     - Rows decision_noise and decision_noise_sum, and R5 and P4 below.
    * - The extracted-core rows (gain, settling, psrr) sit in a configuration that simulates
        schematics, so a 2.5 fF coupling from `out` to the summing node (gain 4.94) would pass.
      - major
      - Each drawn block gets its own configuration of kind analog, with the summing-node
        wiring in the drawn core, and the gain, settle and psrr benches run there on the
        extracted netlist against the same limits.
-     - Not built yet, listed. Until then these rows are judged on the schematic.
+     - signoff/ota.toml, signoff/trim_dac.toml and signoff/cap_array.toml, and R10 below.
+
+Review of the first-cut channel
+-------------------------------
+
+The first-cut channel was reviewed by running its benches at the three corners, by reading
+its netlists and operating points, and by trial fixes in scratch copies. Its findings are
+rows R1 to R11, named as in the review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 26 9 30 27
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R1
+     - The start-up device injected from vbp into ncore, stacking both diodes across vdd, so
+       at ss, 1.62 V, -40 C the bias settled near 42 nA.
+     - critical
+     - xs1's source on vss. Its weak pull-up is now four long devices in series, so that it
+       no longer holds the start-up on once the core runs.
+     - Row bias_startup at every corner, function at every corner, and the crossings run.
+   * - R2
+     - The bias current spread 2.4 times over the corners, so settling missed at ss_cold and
+       the NMOS cascodes were in triode at ff_hot.
+     - critical
+     - A weak-inversion beta multiplier on an n+ diffusion resistor, which holds gm1 rather
+       than the current. The bias bench prints core_ua, tail_ua and gm1_us.
+     - Rows settling, stability and function at every corner, and the crossings run.
+   * - R3
+     - Opening the reset switch moved out by 7.5 / 5.1 / 8.8 mV (tt / ss_cold / ff_hot), and
+       the same charge moved 1.5 mV/V at the input.
+     - critical
+     - The smallest reset switch that keeps the phi1 pole five times above the loop's unity
+       gain, with a half-size dummy on the complement of rst. The logic's `sat` output flags
+       a code held at 0 or 255.
+     - Rows offset_trimmed and calibration_code at every corner, calibration.offset_untrimmed_uv,
+       and the drift bench.
+   * - R4
+     - A code found at 27 C and 1.8 V left 579 to 637 uV at the input at the ends of
+       temperature and supply (tt, no mismatch).
+     - critical
+     - R3's dummy, a DAC reference (l = 16 like the units, fed by a PTAT and a VGS/R current)
+       that keeps the trim step within 5% over temperature, and a `recal` input.
+     - Rows offset_held (drift bench) and recal (recal bench); trim.span_cold_mv and
+       trim.span_hot_mv.
+   * - R5
+     - 105 to 213 uV rms of decision noise at the input let 0.1 to 2% of start-ups end above
+       250 uV with no systematic offset.
+     - major
+     - One code for each swap state, a short fine phase and the rounded mean; four settle
+       cycles instead of six. The decision noise is sized from .noise in the decision_sum
+       bench and injected with seeded trrandom in the decision_noise bench.
+     - Rows decision_noise and decision_noise_sum.
+   * - R6
+     - The DAC's full scale came out of the cascode branches, leaving 6.2 uA at ss_cold and
+       58.6 degrees in phi1.
+     - major
+     - The sinks carry the DAC's mid-scale current. The loop bench runs at codes 0, 128 and
+       255 and prints the least margin.
+     - Row stability at every corner and code.
+   * - R7
+     - At ff_hot the zero-input level sat where the NMOS stack was in triode and the PTAT
+       level did not, 13 mV apart at the output.
+     - critical
+     - Sinks sized for at most 0.28 V of saturation voltage at ff_hot, low-Vt cascodes with a
+       replica gate bias. The channel bench prints the zero-input level (zero_level_mv) and
+       the PTAT level from one run.
+     - Row function at every corner; channel.zero_level_mv.
+   * - R8
+     - All steering switches at 0.5 / 0.15 gave -0.31 LSB of DNL at 127 to 128, and -0.61 LSB
+       at the carries with mismatch.
+     - moderate
+     - Each bit's switch has one 0.5 um finger for each unit source, and the units are
+       separate instances. Every mismatch sample tried was monotonic, so no bit is unary.
+     - trim.dnl_lsb at every corner and over mismatch; row calibration_code.
+   * - R9
+     - At ss_cold only the lvt NMOS of the input switches conducted, 9.9 kohm at 0.80 V and
+       35.5 kohm at 0.85 V.
+     - moderate
+     - A five times wider lvt NMOS.
+     - Rows settling and function at ss_cold, and the crossings run.
+   * - R10
+     - gain, settling and supply rejection were judged in a configuration that simulates
+       schematics only.
+     - major
+     - The OTA, the trim DAC and the capacitor array are drawn in Magic, each with a
+       configuration of kind analog holding its locked row, and their layout keys are in
+       signoff/coetherm.toml.
+     - signoff/ota.toml (settling), signoff/trim_dac.toml (trim_span) and
+       signoff/cap_array.toml (gain) in CI.
+   * - R11
+     - `make test-benches` passed a bench that errored, and the sizing tests passed with the
+       current doubled, gm doubled or VSG's sign flipped.
+     - major
+     - pipefail and a pattern that accepts only "name=value" figures; known-answer tests for
+       the final W, L, current, gm and VSG.
+     - `make test-planted`: four deliberate test bugs in tests/planted/, each applied to a
+       copy, which their targets must catch.
+
+The review did not adopt a comparator offset between swap states as the cause of the first
+cut's calibration-code miss. With mismatch the threshold moved by under 2 uV between the states.
+
+Review of the revised plan
+--------------------------
+
+The revised plan was read against the first cut's figures, by hand arithmetic, in ordinary
+operation, at the limits and at mode changes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 26 9 30 27
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - P1
+     - Chopped fine decisions net zero between the two swap thresholds, so an up/down count
+       cannot cancel a comparator offset larger than the noise (worst tt sample: thresholds
+       at vcm - 3.2 mV and vcm + 3.9 mV).
+     - critical
+     - The logic keeps one code for each swap state and holds their mean.
+     - Rows offset_trimmed and calibration_code over 10 samples; the RTL test's swapped-offset
+       cases.
+   * - P2
+     - A DAC full scale of a quarter branch (3.75 uA) would give about +-4.7 mV at the input,
+       under the 8 mV trim span.
+     - critical
+     - Full scale near 8 uA, with branches that keep 60 degrees at codes 0 and 255.
+     - Rows trim_span and stability at codes 0, 128 and 255.
+   * - P3
+     - Sinks at gm at most 0.4 gm1 need about 0.34 V, so the NMOS stack does not fit under
+       0.45 V at ff_hot, and the mirror's diode node sat near 0.37 V at ss_cold.
+     - critical
+     - Sinks sized for 0.28 V at ff_hot, low-Vt cascodes, and a mirror whose diode node stays
+       at 0.55 V or more at ss_cold.
+     - Rows gain, function and noise; the loop bench's headroom figures.
+   * - P4
+     - Only 11 to 17 decisions fit after one coarse search, and averaging alone would need
+       about 54 to bring 213 uV down far enough.
+     - major
+     - The number of decisions and the noise per decision are stated in the datasheet
+       section of the design notes. Where the row is not met it stays pending with its figure.
+     - Rows decision_noise and decision_noise_sum.
+   * - P5
+     - About 1 pF of gate-to-bulk capacitance on the floating summing node passes 0.86 of a
+       vdd step.
+     - stretch
+     - The pair's n-well on an RC-filtered vdd was tried; see the design notes.
+     - Stretch row psrr.

@@ -5,7 +5,7 @@ CROSSINGS_CONFIG := benches/crossings/crossings.toml
 CROSSING_CORNERS := ss_res_high,ss_res_low,ff_res_high,ff_res_low,tt_res_high
 CROSSING_BENCHES := bias_start gain settle loop trim comparator
 
-.PHONY: crossings zero-gap
+.PHONY: crossings zero-gap headroom
 
 crossings: rtl
 	set -o pipefail; signoff sim $(CROSSINGS_CONFIG) $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) \
@@ -16,3 +16,8 @@ zero-gap: rtl
 	set -o pipefail; signoff sim $(CROSSINGS_CONFIG) calibration_zero_gap --corner tt,ss_cold,ff_hot \
 	    --samples 0 --out $(BUILD)/zero-gap | tee $(BUILD)/zero-gap.log
 	python3 doc/crossings_table.py zero-gap $(BUILD)/zero-gap/spec/table.md "make zero-gap"
+
+# OTA operating point at the three corners and the crossings, schematic only
+headroom:
+	set -o pipefail; signoff sim $(CROSSINGS_CONFIG) headroom --schematic --corner tt,ss_cold,ff_hot,$(CROSSING_CORNERS) \
+	    --out $(BUILD)/headroom | tee $(BUILD)/headroom.log

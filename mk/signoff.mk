@@ -56,11 +56,18 @@ test-benches: rtl
 test-planted:
 	bash tests/planted.sh
 
-# the pending list first, so that the verdict is the last line
-signoff-run: rtl generated test-rtl test-sizing test-figures test-benches test-planted
+# the drawn blocks' configurations first, the whole channel's last, so that its verdict
+# is the last line; any FAIL or ERROR stops make
+BLOCK_CONFIGS := signoff/cap_array.toml signoff/trim_dac.toml signoff/ota.toml
+
+signoff-run: rtl generated layout test-rtl test-sizing test-figures test-benches test-planted
 	@echo "Pending (signoff/pending):"
 	@cat signoff/pending
 	@echo
+	@for config in $(BLOCK_CONFIGS); do \
+	    echo "signoff run $$config"; \
+	    signoff run $$config -j $(JOBS) || exit 1; \
+	done
 	signoff run $(SIGNOFF_CONFIG) -j $(JOBS)
 
 # README's results table from the last sign-off run
