@@ -34,7 +34,7 @@ rrecal recal 0 1k
 
 .csparam vfull={vdd}
 
-.tran 2n 41u
+.tran 10n 41u
 .control
 save v(out) v(vcm) v(ready) v(en) v(xdut.cal) v(xdut.strobe) v(xdut.e1) v(xdut.e8)
 + v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(t7)

@@ -14,29 +14,28 @@ xbias vbench vbp vbq vbpd ibp vdd 0 bias
 xpnp e1p e8 vbq vdd 0 pnp_pair
 vin e1p e1 dc 0
 
-* calibration routing, e1 on both phases; the phases held by static levels
+* calibration routing, e1 on both phases (cal high); the phases held by static levels
 vphi1 p1raw 0 0
 vphi2 p2raw 0 {vdd}
 xbp1 p1raw 0 0 vbench vbench phi1 sky130_fd_sc_hd__buf_2
 xbp2 p2raw 0 0 vbench vbench phi2 sky130_fd_sc_hd__buf_2
-vcal calraw 0 {vdd}
-xbcal calraw 0 0 vbench vbench cal sky130_fd_sc_hd__buf_2
+rcal cal vbench 1k
 rready ready 0 1k
 xph phi1 phi2 cal ready s1 s1b s8 s8b rst strobe clkl vdd 0 phase_drivers
 xamp e1 e8 vcm out s1 s1b s8 s8b rst t0 t1 t2 t3 t4 t5 t6 t7 vbp vbpd vdd 0 sc_amp
 
-* trim code, 128 and then 129 for the step
+* trim code from static levels through 1 kohm, 128 and then 129 for the step
+* A kit buffer on these lines made the kit's model check fail on a DAC switch during .noise.
 vtv0 tv0 0 0
-vtv7 tv7 0 {vdd}
-rtv tvlow 0 1k
-xbt0 tv0 0 0 vbench vbench t0 sky130_fd_sc_hd__buf_2
-xbt1 tvlow 0 0 vbench vbench t1 sky130_fd_sc_hd__buf_2
-xbt2 tvlow 0 0 vbench vbench t2 sky130_fd_sc_hd__buf_2
-xbt3 tvlow 0 0 vbench vbench t3 sky130_fd_sc_hd__buf_2
-xbt4 tvlow 0 0 vbench vbench t4 sky130_fd_sc_hd__buf_2
-xbt5 tvlow 0 0 vbench vbench t5 sky130_fd_sc_hd__buf_2
-xbt6 tvlow 0 0 vbench vbench t6 sky130_fd_sc_hd__buf_2
-xbt7 tv7 0 0 vbench vbench t7 sky130_fd_sc_hd__buf_2
+vhi codehi 0 {vdd}
+rt0 t0 tv0 1k
+rt1 t1 0 1k
+rt2 t2 0 1k
+rt3 t3 0 1k
+rt4 t4 0 1k
+rt5 t5 0 1k
+rt6 t6 0 1k
+rt7 t7 codehi 1k
 
 * The summing node holds charge in phi2 and has no DC path, so a noiseless 1 Gohm
 * sets its operating point at the output's, as the reset phase does.
@@ -63,19 +62,23 @@ set lsb_text = "$&lsb"
 echo "lsb_uv = $lsb_text"
 alter vtv0 dc=0
 
-* amplify phase: the OTA, switches and preamp at the preamp's output, referred to e1
+* amplify phase: the OTA, switches and preamp at the preamp's output, referred to e1 by the
+* mid-band gain; the decision sees the output's whole band, where the gain has rolled off
 alter vin ac=1
+ac lin 1 10k 10k
+let through = mag(v(pp) - v(pn))
+set gain_text = "$&through"
 noise v(pp, pn) vin dec 20 1k 100meg 1
-setplot noise2
-let amplify = 1e6*inoise_total
+* After noise the current plot is the integrated one.
+let amplify = 1e6*onoise_total/$gain_text
 set amplify_text = "$&amplify"
+echo "preamp_gain = $gain_text"
 echo "amplify_uv = $amplify_text"
 
 * reset phase: the voltage that Cs holds when the reset switch opens, over the whole band
 alter vphi1 dc=$&vhigh
 alter vphi2 dc=0
 noise v(xamp.ctop, xamp.x) vin dec 20 1k 1g 1
-setplot noise4
 let reset = 1e6*onoise_total
 echo "reset_uv = $&reset"
 

@@ -63,7 +63,7 @@ while bit >= 1
     end
     let weight = weight/2
   end
-  tran 2n 3u
+  tran 10n 3u
   meas tran vo find v(out) at=2.998u
   meas tran vr find v(vcm) at=2.998u
   let out_uv = 1e6*(vo - vr)
@@ -92,7 +92,7 @@ while trial <= code + 1 and trial <= 255
     end
     let weight = weight/2
   end
-  tran 2n 3u
+  tran 10n 3u
   meas tran vo find v(out) at=2.998u
   meas tran vr find v(vcm) at=2.998u
   let out_uv = 1e6*(vo - vr)
@@ -108,7 +108,7 @@ echo "code = $&best"
 
 * gain at the calibration point: input released, against dVBE at the same moment
 alter vcal dc=0
-tran 2n 3u
+tran 10n 3u
 meas tran vo find v(out) at=2.998u
 meas tran vr find v(vcm) at=2.998u
 meas tran ve1 find v(e1) at=2.998u
@@ -140,7 +140,7 @@ foreach celsius -40 125
       end
       let weight = weight/2
     end
-    tran 2n 3u
+    tran 10n 3u
     meas tran vo find v(out) at=2.998u
     meas tran vr find v(vcm) at=2.998u
     meas tran vs find v(vdd) at=2.998u
@@ -170,7 +170,7 @@ foreach source vtv7 vtv6 vtv5 vtv4 vtv3 vtv2 vtv1 vtv0
   end
   let weight = weight/2
 end
-tran 2n 3u
+tran 10n 3u
 meas tran vo find v(out) at=2.998u
 meas tran vr find v(vcm) at=2.998u
 let return_uv = 1e6*(vo - vr)

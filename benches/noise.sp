@@ -50,57 +50,5 @@ let input_uv = 1e6*onoise_total/5
 echo "input_uv = $&input_uv"
 
 
-* shares of the device groups
-let pair_sq = 0
-let pair_sq = pair_sq + onoise_total.m.xamp.xota.xin1.msky130_fd_pr__pfet_01v8_lvt^2
-let pair_sq = pair_sq + onoise_total.m.xamp.xota.xin2.msky130_fd_pr__pfet_01v8_lvt^2
-let pair_uv = 1e6*sqrt(pair_sq)/5
-echo "share_pair_uv = $&pair_uv"
-let sinks_sq = 0
-let sinks_sq = sinks_sq + onoise_total.m.xamp.xota.xsa.msky130_fd_pr__nfet_01v8^2
-let sinks_sq = sinks_sq + onoise_total.m.xamp.xota.xsb.msky130_fd_pr__nfet_01v8^2
-let sinks_uv = 1e6*sqrt(sinks_sq)/5
-echo "share_sinks_uv = $&sinks_uv"
-let cascodes_sq = 0
-let cascodes_sq = cascodes_sq + onoise_total.m.xamp.xota.xca.msky130_fd_pr__nfet_01v8_lvt^2
-let cascodes_sq = cascodes_sq + onoise_total.m.xamp.xota.xcb.msky130_fd_pr__nfet_01v8_lvt^2
-let cascodes_sq = cascodes_sq + onoise_total.m.xamp.xota.xpa.msky130_fd_pr__pfet_01v8^2
-let cascodes_sq = cascodes_sq + onoise_total.m.xamp.xota.xpb.msky130_fd_pr__pfet_01v8^2
-let cascodes_uv = 1e6*sqrt(cascodes_sq)/5
-echo "share_cascodes_uv = $&cascodes_uv"
-let mirror_sq = 0
-let mirror_sq = mirror_sq + onoise_total.m.xamp.xota.xma.msky130_fd_pr__pfet_01v8_lvt^2
-let mirror_sq = mirror_sq + onoise_total.m.xamp.xota.xmb.msky130_fd_pr__pfet_01v8_lvt^2
-let mirror_uv = 1e6*sqrt(mirror_sq)/5
-echo "share_mirror_uv = $&mirror_uv"
-let ota_bias_sq = 0
-let ota_bias_sq = ota_bias_sq + onoise_total.m.xamp.xota.xtail.msky130_fd_pr__pfet_01v8^2
-let ota_bias_sq = ota_bias_sq + onoise_total.m.xamp.xota.xgp.msky130_fd_pr__pfet_01v8^2
-let ota_bias_sq = ota_bias_sq + onoise_total.m.xamp.xota.xgn.msky130_fd_pr__nfet_01v8^2
-let ota_bias_sq = ota_bias_sq + onoise_total.m.xamp.xota.xrp.msky130_fd_pr__pfet_01v8^2
-let ota_bias_sq = ota_bias_sq + onoise_total.m.xamp.xota.xrc.msky130_fd_pr__nfet_01v8^2
-let ota_bias_sq = ota_bias_sq + onoise_total.m.xamp.xota.xrs.msky130_fd_pr__nfet_01v8^2
-let ota_bias_sq = ota_bias_sq + onoise_total.m.xamp.xota.xqn.msky130_fd_pr__nfet_01v8^2
-let ota_bias_sq = ota_bias_sq + onoise_total.m.xamp.xota.xqd.msky130_fd_pr__pfet_01v8^2
-let ota_bias_sq = ota_bias_sq + onoise_total_r.xamp.xota.xrt.x0.rbody^2
-let ota_bias_sq = ota_bias_sq + onoise_total_r.xamp.xota.xrt.x0.rhead^2
-let ota_bias_uv = 1e6*sqrt(ota_bias_sq)/5
-echo "share_ota_bias_uv = $&ota_bias_uv"
-let pnp_sq = 0
-let pnp_sq = pnp_sq + onoise_total.m.xpnp.xs1.msky130_fd_pr__pfet_01v8^2
-let pnp_sq = pnp_sq + onoise_total.m.xpnp.xs8.msky130_fd_pr__pfet_01v8^2
-let pnp_sq = pnp_sq + onoise_total_q.xpnp.xq1.qsky130_fd_pr__pnp_05v5_w3p40l3p40^2
-let pnp_sq = pnp_sq + onoise_total_q.xpnp.xq8a.qsky130_fd_pr__pnp_05v5_w3p40l3p40^2
-let pnp_sq = pnp_sq + onoise_total_q.xpnp.xq8b.qsky130_fd_pr__pnp_05v5_w3p40l3p40^2
-let pnp_sq = pnp_sq + onoise_total_q.xpnp.xq8c.qsky130_fd_pr__pnp_05v5_w3p40l3p40^2
-let pnp_sq = pnp_sq + onoise_total_q.xpnp.xq8d.qsky130_fd_pr__pnp_05v5_w3p40l3p40^2
-let pnp_sq = pnp_sq + onoise_total_q.xpnp.xq8e.qsky130_fd_pr__pnp_05v5_w3p40l3p40^2
-let pnp_sq = pnp_sq + onoise_total_q.xpnp.xq8f.qsky130_fd_pr__pnp_05v5_w3p40l3p40^2
-let pnp_sq = pnp_sq + onoise_total_q.xpnp.xq8g.qsky130_fd_pr__pnp_05v5_w3p40l3p40^2
-let pnp_sq = pnp_sq + onoise_total_q.xpnp.xq8h.qsky130_fd_pr__pnp_05v5_w3p40l3p40^2
-let pnp_uv = 1e6*sqrt(pnp_sq)/5
-echo "share_pnp_uv = $&pnp_uv"
-let rest_uv = sqrt(abs(input_uv^2 - pair_uv^2 - sinks_uv^2 - cascodes_uv^2 - mirror_uv^2 - ota_bias_uv^2 - pnp_uv^2))
-echo "share_rest_uv = $&rest_uv"
 .endc
 .end

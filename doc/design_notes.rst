@@ -1,8 +1,9 @@
 Design notes
 ============
 
-Each entry is a failure met while building the first cut, with its cause and the fix or
-its present state. Every figure is from the schematic. It comes from the bench named beside
+Each entry is a failure met while building the channel, with its cause and the fix or its
+present state. The first group comes from the first cut, the second from closing the corners
+and mismatch and from drawing the core. Every figure is from the schematic. It comes from the bench named beside
 it, run with `signoff sim` at tt while designing, or from the CI sign-off run where a corner
 or mismatch samples are named.
 
@@ -86,8 +87,9 @@ Bias start-up at ss_cold
 ------------------------
 At ss, -40 C and 1.62 V the beta multiplier stays at about 42 nA instead of 5 uA (bias_start
 bench, ifinal, in the CI sign-off run), so it never reaches 1% of its final current and the
-whole channel does not work at that corner. The start-up device's weak pull-up does not lift
-the loop out of its low-current state there. This is open and listed.
+whole channel does not work at that corner. The start-up device injected from vbp into ncore,
+which stacked the PMOS and NMOS diodes across the supply. It now sinks from vbp to vss (see
+the second group).
 
 Cascode headroom at ff_hot
 --------------------------
@@ -95,7 +97,8 @@ At ff, 125 C and 1.98 V the bias current rises to 7.4 uA (bias_start bench) and 
 NMOS cascodes leave saturation: the loop bench reads cascode_vds_v 0.089 V against
 cascode_vdsat_v 0.163 V, and the loop gain in phi1 falls to 55. The phase margin still passes
 there, but 6 of the 10 calibration runs at ff_hot find no zero crossing within four codes of
-the read-back code. This is open and listed.
+the read-back code. The bias now holds gm1 instead of the current, and the stack was
+redesigned (see the second group).
 
 PTAT error of the channel
 -------------------------
@@ -111,5 +114,126 @@ crossing, the worst 3.26 LSB (calibration bench, code_error_lsb, CI sign-off run
 after trim stays at 68.5 uV or less. In the worst sample the first search settles where out
 is 3.2 mV below vcm and the second, with the inputs swapped, where it is 3.9 mV above, so the
 comparator's offset differs by about 0.7 mV at the output between the two swap states and the
-mean of the codes keeps half of it. The cause inside the preamp and StrongARM is not found yet.
-This is open and listed.
+mean of the codes keeps half of it. The review later found the reset switch's charge and the
+DAC's carries to be the causes, and the comparator's threshold moved by under 2 uV between
+the swap states. Both causes are fixed in the second group.
+
+Start-up held on by its own pull-up
+-----------------------------------
+With the core in weak inversion, ncore sits at 0.45 to 0.59 V. The old 0.42 / 20 pull-up
+(0.54 uA) then held the start-up node at 0.6 to 1.1 V against xs3, so xs1 stayed on and the
+core ran at four times its current. The pull-up is now four 0.42 / 20 devices in series (about
+0.1 uA) and xs3 is 24 / 0.5, so the node settles near 10 mV. bias_start reads 0.76 us at tt
+and 2.25 us at ss_cold.
+
+gm1 followed temperature with a poly resistor
+---------------------------------------------
+A weak-inversion core on res_high_po gave gm1 +14.6% from -40 to 125 C at tt, because the
+input pair is in moderate inversion and its gm/ID falls more slowly than 1/T. An n+ diffusion
+resistor (tc1 1.4e-3 /K) slows the core current's rise to match, and gm1 now moves 2.3%
+(bias_start, gm1_us, with `--at temp=-40` and `--at temp=125`).
+
+No headroom for the VGS/R current at ss_cold
+--------------------------------------------
+The DAC reference mixes the core's PTAT current with a VGS / R current so that the trim step
+holds over temperature. Driving vbpd directly (0.46 V at ss, 1.62 V, -40 C) left the follower
+with no drain voltage, and a PMOS version stacked two low-Vt VSG of 0.72 and 0.86 V. The
+generator is now NMOS, with a low-Vt weak-inversion follower and diode, and reaches vbpd through
+a PMOS and then an NMOS mirror. The trim bench reads span_mv 11.59 / 11.81 / 11.44 mV at -40,
+27 and 125 C at tt, within 3.2%.
+
+DNL from the kit's width-scaled threshold shift
+-----------------------------------------------
+Bits drawn as one device of 2^k fingers gave -0.20 LSB at the carries at ff_hot and -0.27 LSB
+at ss_cold, against 0.008 LSB at tt. The kit scales its corner threshold shift with the total
+width, not the finger width. Separate 0.5 / 16 unit instances bring the DNL to 0.008 to
+0.010 LSB at every corner, and 0.25 to 0.41 LSB over 5 mismatch samples at tt (trim bench).
+
+Integration ringing on a supply ammeter
+---------------------------------------
+Trapezoidal ringing of 1.5% on the bias bench's ammeter read 5.2 us of start-up at tt and
+-40 C, although vbp had settled 0.7 us after enable. The bench now uses Gear integration and
+judges the core current as well.
+
+Reset-switch junction leakage at ff_hot
+---------------------------------------
+Settling at ff_hot read 0.33%, with out ramping about 0.7 mV/us through the amplify phase, and
+the ramp scaled with the reset switch's width. The switch's drain junction on the summing node
+leaked about 0.1 nA at 125 C into Cf. The switch and its dummy now sit in an isolated p-well
+held at vcm, so that junction has no bias, and settling reads 0.017% on the schematic.
+
+Sink margin sets the phi1 phase margin
+--------------------------------------
+With the sinks within about 50 mV of saturation, the phi1 margin at ss_cold fell to 57 to 59
+degrees, because near triode the sinks' drain capacitance and conductance grow. A low-Vt
+replica cascode gave the same sink margin at every corner, while ss_cold needs more and ff_hot
+has no room. A standard-Vt replica over the low-Vt cascodes gives 94 mV of sink margin at
+ss_cold and 69 mV at ff_hot, and 55 mV of stack headroom at ff_hot (headroom bench,
+schematic).
+
+NMOS sink noise
+---------------
+At equal gm the sinks' thermal noise was about 1.9 times the lvt pair's (60 against 31 uV at
+125 C), so sinks at a third of the bias density read 86 uV. They now run at 5/8 of the bias
+density, the most that the 0.28 V saturation limit at ff_hot allows, at L = 4 where flicker
+is a small share.
+
+Input switch resistance and the phi1 margin
+-------------------------------------------
+The e1 gate at 35 kohm (ss_cold) cost phase margin in phi1, because Cs's bottom plate was not
+held at high frequency. At w = 10 it is 3.5 kohm (4.9 kohm at a +3 sigma threshold over 30
+samples), the ss_cold margin rose from 64 to 69 degrees, and the reset switch could shrink to
+w = 3. Its half-size dummy cuts the injection at the output from 8.6 / 6.0 / 12.1 mV to
+0.14 / 0.10 / 0.22 mV (tt / ss_cold / ff_hot, scratch bench at zero input).
+
+Supply rejection
+----------------
+With the pair's bulk on vdd, psrr reads 1.2 dB. An n-well fed from vdd through 1.7 Mohm of
+poly into 9.8 pF of MIM gave 29.1 dB with noise still passing (76.6 uV at 125 C), and twice
+the resistance 29.9 dB, so the filter is no longer the path that limits. The filter is not
+built, because it leaves the row 10 dB short for a large area. The stretch row stays open.
+
+Top-plate fringe in the capacitor array
+---------------------------------------
+The extraction adds about 9.3 fF from each unit's top plate to its own bottom plate: 46.7 fF on
+Cs and 9.5 fF on Cf. Every unit carries the same fringe, so the gain moves by only -0.04%, as
+a run with the wiring capacitors removed from the extracted netlist showed.
+
+Dummy transistors kept by LVS
+-----------------------------
+The DAC's first dummy ring had its gates on vbpd with drain and source on vdd, and LVS counted
+an extra pfet, since it drops a dummy only when drain, gate and source share a net. The dummy
+gates are now tied to vdd.
+
+Latch-up spacing on the steering switches
+-----------------------------------------
+With the switches scaled with their bit, the MSB switch strip is 58 um long, and its far end
+was more than 15 um from the nearest n-well tap. Taps now sit every 8 um under the vdd bar.
+
+Cascodes cannot share diffusion
+-------------------------------
+Interdigitating ca with cb, or pa with pb, joined fa to fb through their shared contacts,
+because each pair has two different sources. These devices are drawn as neighbouring strips,
+and only devices that share a source (the input pair, the sinks and the mirror) are
+interdigitated.
+
+Layout parasitics in the OTA's settling
+---------------------------------------
+The pair's 136 fingers put about 120 fF of contact-to-gate fringe on each input and about
+165 fF on fa and fb. This costs 0.010 to 0.013% of settling at ss_cold. The first drawn OTA
+read 0.105% there against 0.093% on the schematic, and spreading the drain bars halved the
+fa-fb coupling without moving the figure. The tail went from 16 to 17 bias units, and the
+extracted OTA now reads 0.095% at ss_cold (signoff/ota.toml).
+
+Device probes on an extracted netlist
+-------------------------------------
+Once the OTA was drawn, the loop bench stopped on its operating-point probes, because the
+extracted netlist has no instance names such as xota.xtail. The probes moved to a headroom
+bench that runs on the schematic outside CI (`make headroom`), and the loop bench keeps only
+the loop gain.
+
+Gain of the calibration figures
+-------------------------------
+The calibration figures first divided by the nominal gain of 5. They now divide by the gain
+that the same run measures, (PTAT output less the verify cycle's output) over dVBE at the same
+moment. The first version divided two integers in Tcl, which its known-answer test caught.

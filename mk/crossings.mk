@@ -5,7 +5,7 @@ CROSSINGS_CONFIG := benches/crossings/crossings.toml
 CROSSING_CORNERS := ss_res_high,ss_res_low,ff_res_high,ff_res_low,tt_res_high
 CROSSING_BENCHES := bias_start gain settle loop trim comparator
 
-.PHONY: crossings zero-gap headroom
+.PHONY: crossings zero-gap headroom noise-shares
 
 crossings: rtl
 	set -o pipefail; signoff sim $(CROSSINGS_CONFIG) $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) \
@@ -21,3 +21,8 @@ zero-gap: rtl
 headroom:
 	set -o pipefail; signoff sim $(CROSSINGS_CONFIG) headroom --schematic --corner tt,ss_cold,ff_hot,$(CROSSING_CORNERS) \
 	    --out $(BUILD)/headroom | tee $(BUILD)/headroom.log
+
+# each device group's share of the amplify-phase noise, schematic only
+noise-shares:
+	set -o pipefail; signoff sim $(CROSSINGS_CONFIG) noise_shares --schematic --corner tt \
+	    --out $(BUILD)/noise-shares | tee $(BUILD)/noise-shares.log

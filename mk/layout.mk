@@ -5,7 +5,7 @@ LAYOUT_CELLS := cap_array trim_dac ota
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= /opt/eda/bin/python3
 
-.PHONY: layout layout-png
+.PHONY: layout layout-png extract
 
 layout: $(foreach cell,$(LAYOUT_CELLS),$(LAYOUT_DIR)/$(cell).gds)
 
@@ -19,3 +19,14 @@ layout-png: $(foreach cell,$(LAYOUT_CELLS),doc/$(cell).png)
 
 doc/%.png: $(LAYOUT_DIR)/%.gds layout/draw_png.py
 	$(PYTHON_EXE) layout/draw_png.py $< $@
+
+# Magic's extraction, with fingers merged as the schematic draws them (signoff/coetherm.toml)
+MERGED := ota trim_dac
+
+# Each block's own configuration gives Magic's netlist; signoff/coetherm.toml names the merged one.
+extract: layout
+	for cell in $(LAYOUT_CELLS); do signoff extract signoff/$$cell.toml $$cell || exit 1; done
+	for cell in $(MERGED); do \
+	    python3 layout/merge_fingers.py circuit/$$cell.spice $(BUILD)/extracted/$$cell.spice \
+	        $(BUILD)/extracted/$$cell.merged.spice || exit 1; \
+	done

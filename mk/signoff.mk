@@ -60,7 +60,7 @@ test-planted:
 # is the last line; any FAIL or ERROR stops make
 BLOCK_CONFIGS := signoff/cap_array.toml signoff/trim_dac.toml signoff/ota.toml
 
-signoff-run: rtl generated layout test-rtl test-sizing test-figures test-benches test-planted
+signoff-run: rtl generated extract test-rtl test-sizing test-figures test-benches test-planted
 	@echo "Pending (signoff/pending):"
 	@cat signoff/pending
 	@echo
