@@ -30,7 +30,7 @@ set dir [command_deck::setup decision_noise]
 command_deck::write_file [file join $dir noisy_calibration.sp] $deck
 
 set text [command_deck::run decision_noise noisy_calibration.sp $dir]
-if {[catch {calibration::figures [calibration::parse_log $text]} figures]} {
+if {[catch {calibration::figures [calibration::parse_log $text] 0} figures]} {
     command_deck::fail decision_noise $figures
 }
 puts "decision_uv = [format %.6g $sigma_uv]"

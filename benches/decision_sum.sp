@@ -52,6 +52,10 @@ cclkl clkl 0 5f
 .control
 * trim step at the input, from the output's DC step between codes 128 and 129
 * shell variables carry values between plots
+* In phi1 the reset switch defines the summing node, which junction leakage into the
+* 1 Gohm would not at 125 C.
+alter vphi1 dc=$&vhigh
+alter vphi2 dc=0
 op
 let level = v(out)
 set out128 = "$&level"
@@ -61,6 +65,8 @@ let lsb = 1e6*(v(out) - $out128)/5
 set lsb_text = "$&lsb"
 echo "lsb_uv = $lsb_text"
 alter vtv0 dc=0
+alter vphi1 dc=0
+alter vphi2 dc=$&vhigh
 
 * amplify phase: the OTA, switches and preamp at the preamp's output, referred to e1 by the
 * mid-band gain; the decision sees the output's whole band, where the gain has rolled off

@@ -44,7 +44,12 @@ xbt7 tv7 0 0 vbench vbench t7 sky130_fd_sc_hd__buf_2
 
 .control
 save v(out) v(vcm) v(e1) v(e8)
+
+* the calibration point, whatever the corner's own temperature and supply
 let supply = 1.8
+alterparam vdd=1.8
+reset
+option temp=27
 
 * binary search at 27 C and 1.8 V on the zero-input output, out - vcm at the end of the
 * third amplify phase; three periods from the operating point settle the reset and the code
@@ -155,7 +160,7 @@ foreach celsius -40 125
 end
 
 * back at the calibration point, which must repeat the search's figure exactly
-* This catches a mismatch drawn afresh by reset, which would make the ends another circuit.
+* This catches a mismatch drawn afresh by reset, which would move it by hundreds of uV.
 alterparam vdd=1.8
 reset
 option temp=27

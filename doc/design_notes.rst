@@ -237,3 +237,69 @@ Gain of the calibration figures
 The calibration figures first divided by the nominal gain of 5. They now divide by the gain
 that the same run measures, (PTAT output less the verify cycle's output) over dVBE at the same
 moment. The first version divided two integers in Tcl, which its known-answer test caught.
+
+Calibration code against the zero-input crossing
+------------------------------------------------
+The calibration_code row asks the held code to lie within 1 LSB of the code where the
+zero-input output crosses vcm. One LSB is about 75 uV at the output (15 to 19 uV at the input),
+so the row is far tighter than offset_trimmed, which every sample meets with 32.8 uV or less.
+Three designs were run over 10 mismatch samples (calibration bench, CI sign-off runs):
+
+1. First cut, two searches with the comparator swapped between them and their rounded mean:
+   3.26 LSB at tt, no value at ss_cold and at ff_hot.
+2. The reset switch's half-size dummy and the DAC's scaled switches (R3, R8), with the same
+   two searches: every corner now calibrates, and the error comes from the comparator.
+3. One code for each swap state, four alternating fine decisions and the mean of both codes
+   over the fine phase: 2.12 LSB at tt, 1.33 at ss_cold and 1.40 at ff_hot, with the extracted
+   OTA and DAC.
+
+In the worst tt sample of the last run the state-0 search ends where out is 3.04 mV below vcm
+and the state-1 search where it is 2.60 mV above, so the thresholds are not symmetric and the
+mean keeps a 220 uV term at the output. Such a term does not flip with the swap, so it sits
+ahead of the swap switches (on out, on vcm, or in the switches themselves), and neither more
+fine decisions nor chopping can remove it. The cause is not found yet. The row stays pending.
+
+Phase margin at ff_hot with the drawn OTA
+-----------------------------------------
+On its schematic the OTA keeps 62.3 degrees at ff_hot (least of codes 0, 128 and 255, in
+phi1). With the extracted OTA the loop bench reads 57.5 degrees there, because the pair's
+fingers add about 165 fF on each folding node and 120 fF on each input. Three tries:
+
+1. The OTA as drawn, reset switch w = 3 with its 1.5 um dummy: 57.5 degrees.
+2. Reset switch w = 4 with a 2 um dummy: 58.3 degrees.
+3. Reset switch w = 8 with a 4 um dummy: 59.4 degrees.
+
+A wider reset switch moves its pole up but leaves the folding-node pole, and each width also
+moves the charge that the dummy must cancel, so the design keeps w = 3. More load on out
+would buy margin at ff_hot but settling at ss_cold has only 3% left (0.0975% on the extracted
+OTA). The row stays pending at 57.5 degrees.
+
+Offset held over temperature and supply
+---------------------------------------
+The drift bench finds the code at 27 C and 1.8 V by a trim search on forced codes and then
+holds it at the four ends of the range, with the same process and mismatch. At review the
+first cut left 579 to 637 uV at tt with no mismatch. With the reset dummy and the DAC
+reference that holds the trim step within 3.2% over temperature, it leaves 164 to 263 uV at
+tt, up to 489 uV at ss_cold (at -40 C and 1.62 V, where the spread over samples is largest)
+and up to 539 uV at ff_hot (at 125 C) over 10 samples. Calibrating again after the supply moves
+(row recal) holds 8 to 48 uV at every corner, so `recal` is the way to keep the offset when
+the die's temperature or supply moves. The row stays pending.
+
+Decision noise
+--------------
+The decision_sum bench sizes the noise of one calibration decision from .noise: the OTA,
+switches and preamp in the amplify phase, referred to e1 by the mid-band gain, and the voltage
+that Cs holds when the reset switch opens. It reads 110 uV rms at tt, 93 uV at ss_cold and
+129 uV at ff_hot (schematic with the extracted core). The calibration takes 20 decisions
+(16 in the two searches and 4 fine), and the mean of two independent searches leaves about
+sigma / sqrt(2). Half an LSB plus three times that gives 242, 206 and 284 uV, so the ff_hot
+corner misses the 250 uV limit. The decision_noise bench injects the sized noise as seeded
+steps on vcm and runs the whole calibration over 20 seeds at tt.
+
+Drift bench at the corners
+--------------------------
+The first drift bench searched at the corner's own temperature and supply and came back to
+27 C and 1.8 V only at the end, where its check that the calibration point repeats failed by
+2.3 mV at ss_cold and ff_hot. The search now starts from 27 C and 1.8 V at every corner. The
+check's limit is 25 uV at the output: a fresh mismatch draw would move it by hundreds of uV,
+while the 10 ns time step leaves up to 6 uV.

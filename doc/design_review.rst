@@ -54,7 +54,8 @@ the other two by reading the plan and the configuration.
      - Row calibration_code; CPU time of the calibration bench in the results.
    * - Calibration started before the bias had settled to 1%.
      - minor
-     - Bias row tightened to 3 us, six settle cycles, two-flop synchroniser on `en`.
+     - Bias row tightened to 3 us, settle cycles (six in the first cut, four since the bias
+       holds gm1), two-flop synchroniser on `en`.
      - Rows bias_startup, startup and calibration_code.
    * - Reset-switch leakage at ff_hot was estimated at 0.5 mV at the input.
      - not adopted
@@ -151,9 +152,10 @@ rows R1 to R11, named as in the review.
      - At ff_hot the zero-input level sat where the NMOS stack was in triode and the PTAT
        level did not, 13 mV apart at the output.
      - critical
-     - Sinks sized for at most 0.28 V of saturation voltage at ff_hot, low-Vt cascodes with a
-       replica gate bias. The channel bench prints the zero-input level (zero_level_mv) and
-       the PTAT level from one run.
+     - Sinks at 5/8 of the bias density and L = 4 (0.234 V of saturation voltage at ff_hot),
+       low-Vt cascodes whose gate comes from a standard-Vt replica of sink and cascode, 55 mV
+       of stack headroom at ff_hot. The channel bench prints the zero-input level
+       (zero_level_mv) and the PTAT level from one run.
      - Row function at every corner; channel.zero_level_mv.
    * - R8
      - All steering switches at 0.5 / 0.15 gave -0.31 LSB of DNL at 127 to 128, and -0.61 LSB
@@ -166,7 +168,8 @@ rows R1 to R11, named as in the review.
      - At ss_cold only the lvt NMOS of the input switches conducted, 9.9 kohm at 0.80 V and
        35.5 kohm at 0.85 V.
      - moderate
-     - A five times wider lvt NMOS.
+     - The lvt NMOS five times wider (w = 10): 3.5 kohm at 0.85 V at ss_cold, 4.9 kohm at a
+       +3 sigma threshold over 30 samples (scratch bench, schematic).
      - Rows settling and function at ss_cold, and the crossings run.
    * - R10
      - gain, settling and supply rejection were judged in a configuration that simulates
@@ -222,19 +225,22 @@ operation, at the limits and at mode changes.
      - Sinks at gm at most 0.4 gm1 need about 0.34 V, so the NMOS stack does not fit under
        0.45 V at ff_hot, and the mirror's diode node sat near 0.37 V at ss_cold.
      - critical
-     - Sinks sized for 0.28 V at ff_hot, low-Vt cascodes, and a mirror whose diode node stays
-       at 0.55 V or more at ss_cold.
-     - Rows gain, function and noise; the loop bench's headroom figures.
+     - Sinks sized for 0.28 V at ff_hot, low-Vt cascodes, and a low-Vt mirror whose diode
+       node sits at 0.86 V at ss_cold. Noise reads 67.6 uV at 27 C and 75.7 uV at 125 C on the
+       schematic.
+     - Rows gain, function and noise; the headroom bench (`make headroom`, schematic).
    * - P4
      - Only 11 to 17 decisions fit after one coarse search, and averaging alone would need
        about 54 to bring 213 uV down far enough.
      - major
-     - The number of decisions and the noise per decision are stated in the datasheet
-       section of the design notes. Where the row is not met it stays pending with its figure.
+     - 20 decisions after four settle cycles. The noise per decision is printed at every
+       corner by the decision_sum bench (110 uV at tt), and rows that are not met stay pending
+       with their figures.
      - Rows decision_noise and decision_noise_sum.
    * - P5
      - About 1 pF of gate-to-bulk capacitance on the floating summing node passes 0.86 of a
        vdd step.
      - stretch
-     - The pair's n-well on an RC-filtered vdd was tried; see the design notes.
+     - The pair's n-well on an RC-filtered vdd was tried and reached 29.9 dB, with the filter
+       no longer the limiting path. It is not built; see the design notes.
      - Stretch row psrr.

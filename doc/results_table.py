@@ -33,6 +33,13 @@ TRIM = {
     "flow_setup": "logic, not built",
     "flow_hold": "logic, not built",
     "flow_routing": "logic, not built",
+    "offset_held": "after trim, code held from 27 C and 1.8 V",
+    "recal": "after a second trim at 1.98 V",
+    "decision_noise": "after trim, with decision noise",
+    "decision_noise_sum": "calculated from .noise",
+    "strobe_margin": "no trim",
+    "switch_nonoverlap": "no trim",
+    "reset_first": "no trim",
 }
 
 BEGIN = "<!-- results: written by doc/results_table.py -->"
@@ -43,8 +50,10 @@ def main():
     if len(sys.argv) != 3:
         raise SystemExit("usage: results_table.py TABLE_MD RUN_DESCRIPTION")
     table_path, run = sys.argv[1:]
-    limits = tomllib.loads(Path("signoff/coetherm.limits.toml").read_text())
-    names = {spec["about"]: spec["name"] for spec in limits["spec"]}
+    names = {}
+    for path in ("signoff/coetherm.limits.toml", "signoff/coetherm.toml"):
+        for spec in tomllib.loads(Path(path).read_text()).get("spec", []):
+            names[spec["about"]] = spec["name"]
 
     lines = Path(table_path).read_text().splitlines()
     if len(lines) < 3 or not lines[0].startswith("| Row |"):
@@ -55,7 +64,7 @@ def main():
             continue
         about = line.split("|")[1].strip()
         if about not in names:
-            raise SystemExit(f"{table_path}: row '{about}' is not in the locked limits")
+            raise SystemExit(f"{table_path}: row '{about}' is not in the configuration")
         out.append(line.rstrip() + f" {TRIM[names[about]]} |")
 
     readme = Path("README.md").read_text()

@@ -90,6 +90,16 @@ test no-crossing {forced outputs all above vcm fail} -body {
     figures_of $text
 } -returnCodes error -result "the output does not cross vcm between codes 96 and 104"
 
+test no-crossing-allowed {a noisy calibration keeps its offsets without a crossing} -body {
+    set text [read_case known.log]
+    foreach code {96 97 98 99 100} {
+        set t [expr {$code - 70}]
+        set text [edit_line $text "sample ${t}.998e-06" "sample ${t}.998e-06 $code 1 1 20"]
+    }
+    set figures [calibration::figures [calibration::parse_log $text] 0]
+    list [dict exists $figures crossing_code] [format %.4f [dict get $figures offset_uv]]
+} -result {0 30.1564}
+
 test missing-forced-code {a forced sweep with a code left out fails} -body {
     figures_of [edit_line [read_case known.log] "sample 34.998e-06" ""]
 } -returnCodes error -result "forced codes 96 97 98 99 100 101 102 103, expected 96 97 98 99 100 101 102 103 104"

@@ -93,7 +93,9 @@ proc calibration::crossing {forced readback} {
     return $best
 }
 
-proc calibration::figures {run} {
+# With require_crossing 0 a sweep that never crosses vcm leaves the crossing figures out,
+# which a noisy calibration far from its crossing needs.
+proc calibration::figures {run {require_crossing 1}} {
     variable period
     variable mid_code
     variable decisions
@@ -132,7 +134,12 @@ proc calibration::figures {run} {
     if {$swept ne [lsort -integer -unique $wanted]} {
         return -code error "forced codes $swept, expected $wanted"
     }
-    set cross [crossing $forced_points $readback]
+    if {[catch {crossing $forced_points $readback} cross]} {
+        if {$require_crossing} {
+            return -code error $cross
+        }
+        set cross {}
+    }
     set swept_uv {}
     foreach point $forced_points {
         if {[lindex $point 0] == $readback} {
@@ -185,7 +192,6 @@ proc calibration::figures {run} {
         offset_untrimmed_signed_uv [expr {$settle_uv / $gain}] \
         gain $gain \
         code [expr {$readback}] \
-        crossing_code $cross \
-        code_error_lsb [expr {abs($cross - $readback)}] \
-        kick_uv $kick]
+        kick_uv $kick \
+        {*}[expr {$cross eq {} ? {} : [list crossing_code $cross code_error_lsb [expr {abs($cross - $readback)}]]}]]
 }

@@ -40,7 +40,7 @@ proc drift::figures {text} {
         }
     }
     set moved [expr {abs([dict get $run return_uv] - [dict get $run calibration_uv])}]
-    if {$moved > 5.0} {
+    if {$moved > 25.0} {
         return -code error "the calibration point moved by [format %.3g $moved] uV at the output after the ends"
     }
     dict unset run return_uv

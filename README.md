@@ -3,8 +3,9 @@
 Coetherm is a self-calibrating thermal sensing front end on SKY130. A pair of pnp_05v5
 transistors at 1:8 emitter area and equal current gives a delta-VBE, and a switched-capacitor
 amplifier with a gain of 5 turns it into a PTAT voltage of vcm + 5 dVBE, about 269 mV above the
-0.45 V reference at 27 C, for the processor's ADC (2 pF). A successive-approximation loop trims
-the amplifier's offset at every start-up through an 8-bit current DAC in the OTA.
+0.45 V reference at 27 C, for the processor's ADC (2 pF). At every start-up, and again on a
+rising `recal`, a successive-approximation loop trims the amplifier's offset through an 8-bit
+current DAC in the OTA's folding nodes.
 
 ```
            +-------+          +------------+ e1  +---------------------------------+
@@ -12,11 +13,12 @@ the amplifier's offset at every start-up through an 8-bit current DAC in the OTA
            | beta  |          | Q1 + 8 x Q |---->| phi1: e1       Cf 0.2 pF        | out
            | mult. |--+       +------------+ e8  | phi2: e8       OTA + trim DAC   |------> ADC, 2 pF
            +-------+  |                          +----------------^----------------+   |
-                      |   phi1, phi2 --> phase drivers            | trim[7:0]          |
+                      |   phi1, phi2 --> phase drivers            | t0..t7             |
                       |                                  +--------+--------+   +-------v------+
                       +--------------------------------->| calibration     |<--| preamp and   |<-- vcm
-                                                         | logic (SAR)     |   | StrongARM    |
-                                                         +-----------------+   +--------------+
+                                               recal --->| logic           |   | StrongARM    |
+                                                         +--------+--------+   +--------------+
+                                                                  +--> ready, sat
 ```
 
 ## Results
@@ -55,55 +57,85 @@ From the sign-off run's table (build/signoff/coetherm/spec/table.md) of `signoff
 
 <!-- end of results -->
 
-The calibration rows show no worst figure because the calibration bench stops at ss_cold, where
-the bias does not start, and in 6 of the 10 samples at ff_hot, where the output does not cross
-vcm within four codes of the read-back code. In the same run at tt, over the 10 mismatch
-samples (schematic), the offset after trim is 9.0 to 68.5 uV, the offset before trim (code 128)
-is 524 to 1502 uV, the code lies 0.30 to 3.26 LSB from the zero-input crossing, and the step of
-`out` at the strobe is 18.0 to 18.9 uV. Without mismatch the offset after trim is 18.8 uV and
-the code error 0.79 LSB (`make sim`). Whole-channel CPU times are in doc/bench_times.rst, the
-failures met while building in doc/design_notes.rst and the review of the plan in
-doc/design_review.rst.
+The figures are judged by `signoff run signoff/coetherm.toml` in the run named above the
+table. The OTA, the trim DAC and the capacitor array are simulated from their extracted
+layouts, every other block from its schematic. The rows not met are on signoff/pending with
+their reasons, and doc/design_notes.rst records how each was tried. Each drawn block also
+has its own configuration (signoff/ota.toml, signoff/trim_dac.toml, signoff/cap_array.toml)
+that checks DRC, LVS and extraction and judges its locked row on the extracted netlist.
+Bench CPU times are in doc/bench_times.rst, the runs at the crossings of the ranges in
+doc/crossings.rst, and the design reviews in doc/design_review.rst.
 
 ![out and ready of the whole channel at tt](doc/channel_tt.png)
 
-The plot is the whole channel on transistors at tt (schematic, `make sim`): the bias starts after
-`en` at 1 us, the two searches hold `out` near vcm with e1 on both phases, and after `ready` the
-output alternates between the reset level and vcm + 5 dVBE in every amplify phase.
+The plot is the whole channel at tt from `make sim` (extracted core, other blocks from their
+schematics). The bias starts after `en` at 1 us, the two searches and the fine phase hold
+`out` near vcm with e1 on both phases, and after `ready` the output alternates between the
+reset level and vcm + 5 dVBE in every amplify phase.
+
+## Blocks
+
+| Block | File | View judged |
+|---|---|---|
+| Bias, weak-inversion beta multiplier | circuit/bias.spice | schematic |
+| pnp pair | circuit/pnp_pair.spice | schematic |
+| OTA, PMOS-input folded cascode | circuit/ota.spice, layout/ota.tcl | extracted layout |
+| Trim DAC, 8-bit current steering | circuit/trim_dac.tcl (writes trim_dac.spice), layout/trim_dac.tcl | extracted layout |
+| Capacitor array, Cs and Cf | circuit/cap_array.spice, layout/cap_array.tcl | extracted layout |
+| Input and reset switches | circuit/switches.spice | schematic |
+| Phase drivers | circuit/phase_drivers.spice | schematic |
+| Preamp and StrongARM comparator | circuit/preamp.spice, circuit/comparator.spice | schematic |
+| Calibration logic | rtl/coetherm_cal.sv, circuit/cal_logic.spice | RTL in Icarus through d_cosim |
+
+![OTA layout](doc/ota.png) ![trim DAC layout](doc/trim_dac.png) ![capacitor array layout](doc/cap_array.png)
 
 ## Use
 
-The project needs the `signoff` command (the sign-off tool), ngspice 45, Icarus Verilog, Tcl
-and the sky130A kit under `$PDK_ROOT`. `make` drives everything:
+The project needs the `signoff` command (the sign-off tool), ngspice 45, Icarus Verilog,
+Magic, netgen, KLayout, Tcl, Python 3 and the sky130A kit under `$PDK_ROOT`. `make` drives
+everything, and bare `make` lists the targets:
 
 ```
-make sim     # whole channel at tt: calibration code, calibrated offset, PTAT output, build/sim/channel_tt.png
-make test    # logic, sizing and bench tests, then signoff run on signoff/coetherm.toml
+make sim     # whole channel at tt from one run: code, zero-input level, PTAT output, plot
+make test    # logic, sizing, figure and bench tests, deliberate test bugs, then signoff run
 ```
 
-`make test` prints the list of open items (signoff/pending) and then runs the sign-off. Only a
-last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on
-the pending list. CI (`.ci/run`) installs what it uses and calls `make test`.
+`make test` prints the list of open items (signoff/pending) and then runs `signoff run` on
+each configuration in signoff/, the whole channel's last. Only a last line of SIGNOFF PASS is
+signed off. SIGNOFF OPEN means that everything that failed is on the pending list. CI
+(`.ci/run`) installs what it uses and calls `make test`.
 
-| Port | Direction | Description |
+| Pin | Direction | Description |
 |---|---|---|
 | vdd, vss | supply | 1.62 to 1.98 V |
 | en | input | Enable, active high. Low powers the bias down and resets the logic. |
+| recal | input | A rising edge reruns the calibration; `ready` is low until the new code is held |
 | phi1, phi2 | input | 1 MHz non-overlapping clock, 490 ns phases, 10 ns gaps |
 | vcm | input | 0.45 V reference, decoupled on chip |
 | out | output | vcm + 5 dVBE at the end of phi2, into 2 pF |
 | ready | output | Calibration done |
-| trim_force, trim_value[7:0] | input | Test override: the code is `trim_value` and both phases sample e1 |
-| trim[7:0] | output | Trim code read-back |
+| sat | output | The held code, or a swap state's code, is at 0 or 255 |
+| trim_force, tv0 to tv7 | input | Test override: the code is tv7..tv0 and both phases sample e1 |
+| t0 to t7 | output | Trim code read-back, t7 the most significant bit |
+
+## Calibration
+
+After `en` rises the logic waits two cycles in its synchroniser and four settle cycles at
+code 128. It then runs an 8-bit search in each of the comparator's two swap states, so that
+the comparator's offset enters the two codes with opposite signs. Four fine decisions follow,
+alternating the states and moving each state's code one step towards its threshold, and the
+rounded mean of both codes over the fine phase is held. One verify cycle later `ready` rises,
+27 clock cycles after `en`.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | circuit/ | One SPICE subcircuit a block; coetherm.spice and sc_amp.spice are the levels above |
+| layout/ | Magic scripts of the drawn blocks, their picture script and the finger merge of extracted netlists |
 | rtl/ | Calibration logic, run in ngspice through d_cosim and Icarus |
 | sizing/ | Noise design script for the OTA's input pair and its EKV fit |
-| benches/ | ngspice decks and the two command benches (calibration, sizing) |
-| signoff/ | Sign-off configuration, locked limits and the pending list |
-| tests/ | Logic testbench, sizing and calibration-figure tests, and their cases |
-| doc/ | Design notes, design review, bench run times |
+| benches/ | ngspice decks, command benches (calibration, drift, decision noise, sizing) and the crossings configuration |
+| signoff/ | Sign-off configurations, locked limits and the pending list |
+| tests/ | Logic testbench, sizing and figure tests, their cases, and the deliberate test bugs |
+| doc/ | Design notes, design review, crossings, bench run times |
