@@ -15,7 +15,7 @@ crossings: rtl
 zero-gap: rtl
 	set -o pipefail; signoff sim $(CROSSINGS_CONFIG) calibration_zero_gap --corner tt,ss_cold,ff_hot \
 	    --samples 0 --out $(BUILD)/zero-gap | tee $(BUILD)/zero-gap.log
-	python3 doc/crossings_table.py zero-gap $(BUILD)/zero-gap/spec/table.md "make zero-gap"
+	python3 doc/crossings_table.py zero-gap $(BUILD)/zero-gap.log "make zero-gap"
 
 # OTA operating point at the three corners and the crossings, schematic only
 headroom:

@@ -20,10 +20,10 @@ $(VENV)/done:
 # whole channel at tt: every figure from the one channel run, and a plot
 sim: rtl venv
 	@mkdir -p $(SIM_DIR)
-	set -o pipefail; signoff sim $(SIGNOFF_CONFIG) channel --corner tt --samples 0 --out $(SIM_DIR) | tee $(SIM_DIR)/sim.log
+	set -o pipefail; signoff sim $(SIGNOFF_CONFIG) channel --corner tt --samples 0 --out $(SIM_DIR)/run | tee $(SIM_DIR)/sim.log
 	@grep -Eq '^channel tt: .*ptat_mv=' $(SIM_DIR)/sim.log
 	@echo
-	@echo "From the channel bench, schematic, tt, one run in $(SIM_DIR):"
+	@echo "From the channel bench at tt (extracted core, other blocks from their schematics), one run in $(SIM_DIR)/run:"
 	@sed -n 's/^channel tt: .*\bcode=\([0-9.]*\).*/  calibration code held: \1/p' $(SIM_DIR)/sim.log
 	@sed -n 's/^channel tt: .*\bzero_level_mv=\([-0-9.e]*\).*/  output at zero input, verify cycle: \1 mV from vcm/p' $(SIM_DIR)/sim.log
 	@sed -n 's/^channel tt: .*\bptat_mv=\([-0-9.e]*\).*/  PTAT output above vcm: \1 mV/p' $(SIM_DIR)/sim.log
@@ -31,8 +31,8 @@ sim: rtl venv
 	@sed -n 's/^channel tt: .*\bstartup_us=\([-0-9.e]*\).*/  enable to calibrated output: \1 us/p' $(SIM_DIR)/sim.log
 	@sed -n 's/^channel tt: .*\bsupply_ua=\([-0-9.e]*\).*/  supply current: \1 uA/p' $(SIM_DIR)/sim.log
 	MPLCONFIGDIR=$(CURDIR)/$(VENV)/mpl $(VENV)/bin/python benches/plot/channel_wave.py \
-	    $(SIM_DIR)/spec/channel/tt/channel_wave.txt \
-	    $(SIM_DIR)/channel_tt.png "Coetherm whole channel, schematic, tt"
+	    $(SIM_DIR)/run/spec/channel/tt/channel_wave.txt \
+	    $(SIM_DIR)/channel_tt.png "Coetherm whole channel, extracted core, tt"
 	@echo "plot: $(SIM_DIR)/channel_tt.png"
 
 # the README's plot, renewed from make sim
