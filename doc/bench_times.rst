@@ -1,57 +1,75 @@
 Bench run times
 ===============
 
-CPU time of each bench at tt, one ngspice thread, as `/usr/bin/time` gave it for
-`signoff sim signoff/coetherm.toml BENCH --corner tt --samples 0` on this project's build
-machine (8 cores, nothing else running). The figures include about half a second of
-signoff's own start-up. They are schematic runs.
+Time of each bench's run at tt (the first mismatch sample where the row has samples) in the
+CI sign-off run of `.ci/run` on a clean clone, read from the start and end of its run folder.
+Eight runs share the 8 cores there, so each figure is close to the run's CPU time. The OTA,
+the trim DAC and the capacitor array are extracted layouts with their fingers merged as the
+schematic draws them; the other blocks are schematics.
 
 .. list-table::
    :header-rows: 1
 
    * - Bench
-     - CPU (s)
+     - Time (s)
+     - Runs in CI
      - What it simulates
-   * - channel
-     - 57.2
-     - whole channel, 33 us transient with the logic in Icarus
    * - calibration
-     - 82.9
-     - whole channel, 37 us transient, calibration and nine forced codes
-   * - phase_drivers
-     - 15.9
-     - phase drivers, 4.2 us transient at 10 ps steps
+     - 305
+     - 30
+     - whole channel, 41 us transient, calibration and nine forced codes
+   * - decision_noise
+     - 246
+     - 20
+     - decision_sum's .noise, then the calibration deck with seeded noise on vcm
+   * - channel
+     - 196
+     - 3
+     - whole channel, 33 us transient with the logic in Icarus
+   * - recal
+     - 158
+     - 3
+     - whole channel, 66 us transient, supply step and a second calibration
+   * - trim
+     - 111
+     - 3
+     - DAC, DC sweep of all 256 codes and codes 0, 128 and 255 at -40 and 125 C
+   * - drift
+     - 98
+     - 30
+     - amplifier at zero input, 15 transients of 3 us: search, gain and four ends
    * - gain
-     - 6.9
+     - 44
+     - 3
      - amplifier, two input levels, 12 us transient
    * - settle
-     - 6.5
+     - 41
+     - 3
      - amplifier, 100 mV step
-   * - comparator
-     - 6.3
-     - preamp and StrongARM, offset search and kickback
    * - loop
-     - 2.6
-     - OTA loop gain in phi1 and phi2
-   * - noise
-     - 2.7
-     - .noise at 27 and 125 C
-   * - trim
-     - 2.1
-     - DAC at codes 128, 0 and 255, 9 us transient
-   * - psrr
-     - 2.0
-     - supply rejection, AC
+     - 20
+     - 3
+     - OTA loop gain in phi1 and phi2 at codes 0, 128 and 255
    * - bias_start
-     - 1.8
-     - bias start-up, 12 us transient
+     - 17
+     - 3
+     - bias start-up with the tail, pair and DAC as load
+   * - psrr
+     - 6
+     - 3
+     - supply rejection, AC
+   * - noise
+     - 3
+     - 2
+     - .noise at 27 and 125 C
    * - sizing
-     - 1.3
+     - 1
+     - 1
      - one pfet_01v8_lvt against the sizing script
-   * - pnp
-     - 1.2
-     - dVBE at three temperatures
 
-The whole-channel transients stay within the 3 CPU minutes a run that the plan allows.
-A whole sign-off run holds 3 channel runs and 30 calibration runs (three corners, ten
-mismatch samples each), and the short benches at three corners.
+The calibration, decision_noise and drift runs make up most of the sign-off's CPU time: about
+150, 80 and 50 CPU minutes of its 5 or so CPU hours.
+
+That CI run took 47 minutes on 8 cores (315 CPU minutes), over the 30 minutes that CI aims
+at and within its 120-minute limit. The trim DAC's 255 unit sources, drawn and simulated as
+separate devices, set most of a whole-channel run's time.

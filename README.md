@@ -25,35 +25,42 @@ current DAC in the OTA's folding nodes.
 
 <!-- results: written by doc/results_table.py -->
 
-From the sign-off run's table (build/signoff/coetherm/spec/table.md) of `signoff run signoff/coetherm.toml` as `.ci/run` makes it on a clean clone. Every figure is from the schematic, since no layout is drawn yet. The run's verdict is SIGNOFF OPEN, and the rows not met are on signoff/pending.
+From `.ci/run` on a clean clone of commit 1632eca (`signoff run signoff/coetherm.toml`, verdict SIGNOFF OPEN). The OTA, trim DAC and capacitor array are simulated from their extracted layouts, the other blocks from their schematics; signoff's status column says "on the schematic" whenever any block of a run is a schematic.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Trim |
 |---|---|---|---|---|---|---|---|---|
-| PTAT output against 5 kT/q ln 8 after calibration, typical | at least -3, at most 3 | 1.0169 | % | tt | 1.0169 | 1.0169 | met on the schematic | after trim |
-| PTAT output against 5 kT/q ln 8 after calibration | at least -3, at most 3 | -244.32 | % | ss_cold | -244.32 | 1.0169 | missed on the schematic | after trim |
-| Enable to calibrated output, whole channel | at most 30 |  | us |  |  |  | not measured | after trim |
-| Supply current, schematic | at most 260 | 162.5 | uA | tt | 162.5 | 162.5 | met on the schematic | after trim |
-| Input-referred offset after calibration | at most 250 |  | uV |  |  |  | not measured | after trim |
-| Input-referred offset after calibration, stretch | at most 120 |  | uV |  |  |  | not measured (stretch) | after trim |
-| Input-referred offset before calibration, reported | no limit |  | uV |  |  |  | not measured (stretch) | before trim, code 128 |
-| Calibration code against the code swept at zero input | at most 1 |  | LSB |  |  |  | not measured | after trim |
-| Closed-loop gain, extracted core | at least 4.95, at most 5.05 | 4.9675 | V/V | ff_hot | 4.9675 | 4.9814 | met on the schematic | before trim, code 128 |
-| Error 450 ns into the amplify phase after a 100 mV input step, extracted core | at most 0.1 | 0.28057 | % | ss_cold | 0.04769 | 0.28057 | missed on the schematic | before trim, code 128 |
-| Least phase margin of the OTA in each of its feedback configurations | at least 60 | 58.641 | deg | ss_cold | 58.641 | 70.9 | missed on the schematic | before trim, code 128 |
-| Input-referred noise, 100 Hz to 10 MHz, amplify phase, schematic .noise estimate | at most 80 | 69.087 | uV | tt temp=125 | 60.586 | 69.087 | met on the schematic | before trim, code 128 |
+| PTAT output against 5 kT/q ln 8 after calibration, typical | at least -3, at most 3 | 0.64669 | % | tt | 0.64669 | 0.64669 | met on the schematic | after trim |
+| PTAT output against 5 kT/q ln 8 after calibration | at least -3, at most 3 | 0.79176 | % | ff_hot | 0.53522 | 0.79176 | met on the schematic | after trim |
+| Enable to calibrated output, whole channel | at most 30 | 27 | us | ss_cold | 27 | 27 | met on the schematic | after trim |
+| Supply current, schematic | at most 260 | 208.6 | uA | tt | 208.6 | 208.6 | met on the schematic | after trim |
+| Input-referred offset after calibration | at most 250 | 32.831 | uV | tt sample 8 | 0.20169 | 32.831 | met on the schematic | after trim |
+| Input-referred offset after calibration, stretch | at most 120 | 32.831 | uV | tt sample 8 | 0.20169 | 32.831 | met on the schematic (stretch) | after trim |
+| Input-referred offset before calibration, reported | no limit | 192.19 | uV | tt sample 1 | 17.107 | 900.6 | measured on the schematic (stretch) | before trim, code 128 |
+| Calibration code against the code swept at zero input | at most 1 | 2.1225 | LSB | tt sample 8 | 0.002997 | 2.1225 | missed on the schematic | after trim |
+| Closed-loop gain, extracted core | at least 4.95, at most 5.05 | 4.9551 | V/V | ff_hot | 4.9551 | 4.9614 | met on the schematic | before trim, code 128 |
+| Error 450 ns into the amplify phase after a 100 mV input step, extracted core | at most 0.1 | 0.097494 | % | ss_cold | 0.024524 | 0.097494 | met on the schematic | before trim, code 128 |
+| Least phase margin of the OTA in each of its feedback configurations | at least 60 | 57.533 | deg | ff_hot | 57.533 | 61.081 | missed on the schematic | before trim, code 128 |
+| Input-referred noise, 100 Hz to 10 MHz, amplify phase, schematic .noise estimate | at most 80 | 76.677 | uV | tt temp=125 | 68.793 | 76.677 | met on the schematic | before trim, code 128 |
 | Sampled kT/C of the sampling capacitor, stated beside the noise | no limit | 64.374 | uV | tt temp=27 | 64.374 | 74.142 | measured on the schematic (stretch) | before trim, code 128 |
-| Trim range at the OTA input, the smaller side of plus and minus | at least 8 | 11.147 | mV | ff_hot | 11.147 | 20.454 | met on the schematic | codes 0, 128 and 255 |
-| Supply rejection at 1 MHz, extracted | at least 40 | 0.91224 | dB | ff_hot | 0.91224 | 1.6571 | missed on the schematic (stretch) | before trim, code 128 |
-| Beta-multiplier start-up from zero current to within 1% of its final current | at most 3 |  | us |  |  |  | not measured | no trim |
+| Trim range at the OTA input, the smaller side of plus and minus | at least 8 | 9.9162 | mV | ss_cold | 9.9162 | 12.009 | met on the schematic | codes 0, 128 and 255 |
+| Supply rejection at 1 MHz, extracted | at least 40 | 1.0063 | dB | ff_hot | 1.0063 | 1.7138 | missed on the schematic (stretch) | before trim, code 128 |
+| Beta-multiplier start-up from zero current to within 1% of its final current | at most 3 | 2.1217 | us | ss_cold | 0.7566 | 2.1217 | met on the schematic | no trim |
 | Temperature error from -40 to 125 C after a one-point trim at 27 C, model | at most 1.5 |  | C |  |  |  | not measured | model, not built |
 | Model against transistors on the output | at most 1000 |  | uV |  |  |  | not measured | model, not built |
-| Sizing script's gm against ngspice | at most 20 | 2.63 | % | tt | 2.63 | 2.63 | met on the schematic | no trim |
-| Sizing script's c_iss against ngspice | at most 20 | 3.4 | % | tt | 3.4 | 3.4 | met on the schematic | no trim |
+| Sizing script's gm against ngspice | at most 20 | 2.63 | % | tt | 2.63 | 2.63 | met | no trim |
+| Sizing script's c_iss against ngspice | at most 20 | 3.4 | % | tt | 3.4 | 3.4 | met | no trim |
 | Self-checking bench of the calibration logic | at most 0 |  |  |  |  |  | not measured | logic, not built |
 | Outputs unknown after reset | at most 0 |  |  |  |  |  | not measured | logic, not built |
 | Worst setup slack, slow and fast | at least 0 |  | ns |  |  |  | not measured | logic, not built |
 | Worst hold slack, slow and fast | at least 0 |  | ns |  |  |  | not measured | logic, not built |
 | Routing violations | at most 0 |  |  |  |  |  | not measured | logic, not built |
+| Input-referred offset of a code found at 27 C and 1.8 V, held at -40 and 125 C, 1.62 and 1.98 V | at most 250 | 539.13 | uV | ff_hot sample 3 | 56.686 | 539.13 | missed on the schematic | after trim, code held from 27 C and 1.8 V |
+| Input-referred offset after a recalibration at 1.98 V, first calibrated at 1.62 V | at most 250 | 48.026 | uV | ss_cold | 8.4337 | 48.026 | met on the schematic | after a second trim at 1.98 V |
+| Offset held after a calibration with seeded decision noise, mean and 3 sigma over 20 seeds | at least -250, at most 250 | -497.74 | uV | tt, 3sigma of 20 samples | -497.74 | 343.06 | missed on the schematic | after trim, with decision noise |
+| Half a trim step plus 3 sigma of the decision noise left after calibration, from .noise | at most 250 | 283.59 | uV | ff_hot | 205.9 | 283.59 | missed on the schematic | calculated from .noise |
+| Comparator strobe to the next switch edge (e8 opening, e1 opening in calibration, reset closing) | at least 5 | 6.588 | ns | ff_hot | 6.588 | 9.467 | met on the schematic | no trim |
+| Gap between the e1 and e8 switches, both ways | at least 1 | 4.687 | ns | ss_cold | 4.687 | 6.076 | met on the schematic | no trim |
+| Reset switch opening ahead of the e1 switch at the end of phi1 | at least 1 | 2.403 | ns | ff_hot | 2.403 | 4.41 | met on the schematic | no trim |
 
 <!-- end of results -->
 
