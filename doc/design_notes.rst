@@ -303,3 +303,11 @@ The first drift bench searched at the corner's own temperature and supply and ca
 2.3 mV at ss_cold and ff_hot. The search now starts from 27 C and 1.8 V at every corner. The
 check's limit is 25 uV at the output: a fresh mismatch draw would move it by hundreds of uV,
 while the 10 ns time step leaves up to 6 uV.
+
+Settling and phase margin at the crossings
+------------------------------------------
+The crossings run (`make crossings`, doc/crossings.rst) holds gain, trim_span and
+bias_startup at all 20 crossings but misses two rows. Settling reads 0.109% at ff with res
+high, -40 C and 1.62 V, where the poly resistors set a lower gm1 than at ff_hot, and the
+phase margin falls to 57.2 degrees at ff with res low, 125 C and 1.62 V. Both follow from the
+drawn pair's folding-node capacitance described above, and both stay open.

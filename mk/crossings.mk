@@ -7,10 +7,13 @@ CROSSING_BENCHES := bias_start gain settle loop trim comparator
 
 .PHONY: crossings zero-gap headroom noise-shares
 
+# A row missed at a crossing is recorded too; the target still fails on it afterwards.
 crossings: rtl
-	set -o pipefail; signoff sim $(CROSSINGS_CONFIG) $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) \
-	    --at vdd=1.62,1.98 --at temp=-40,125 --samples 0 --out $(BUILD)/crossings | tee $(BUILD)/crossings.log
-	python3 doc/crossings_table.py crossings $(BUILD)/crossings/spec/table.md "make crossings"
+	set -o pipefail; status=0; \
+	signoff sim $(CROSSINGS_CONFIG) $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) \
+	    --at vdd=1.62,1.98 --at temp=-40,125 --samples 0 --out $(BUILD)/crossings | tee $(BUILD)/crossings.log \
+	    || status=$$?; \
+	python3 doc/crossings_table.py crossings $(BUILD)/crossings/spec/table.md "make crossings" && exit $$status
 
 zero-gap: rtl
 	set -o pipefail; signoff sim $(CROSSINGS_CONFIG) calibration_zero_gap --corner tt,ss_cold,ff_hot \
