@@ -308,6 +308,6 @@ Settling and phase margin at the crossings
 ------------------------------------------
 The crossings run (`make crossings`, doc/crossings.rst) holds gain, trim_span and
 bias_startup at all 20 crossings but misses two rows. Settling reads 0.109% at ff with res
-high, -40 C and 1.62 V, where the poly resistors set a lower gm1 than at ff_hot, and the
+high, -40 C and 1.62 V, where the bias resistor's high corner sets a lower gm1 than at ff_hot, and the
 phase margin falls to 57.2 degrees at ff with res low, 125 C and 1.62 V. Both follow from the
 drawn pair's folding-node capacitance described above, and both stay open.
