@@ -63,7 +63,7 @@ test-planted:
 
 # the drawn blocks' configurations first, the whole channel's last, so that its verdict
 # is the last line; any FAIL or ERROR stops make
-BLOCK_CONFIGS := signoff/cap_array.toml signoff/trim_dac.toml signoff/ota.toml
+BLOCK_CONFIGS := $(foreach cell,$(LAYOUT_CELLS),signoff/$(cell).toml)
 
 signoff-run: rtl generated extract test-rtl test-sizing test-figures test-benches test-planted
 	@echo "Pending (signoff/pending):"

@@ -184,7 +184,7 @@ proc calibration::figures {run {require_crossing 1}} {
         return -code error "$count strobes in the searches, expected $decisions"
     }
 
-    return [dict create \
+    set figures [dict create \
         offset_uv [expr {abs(double($verify_uv)) / $gain}] \
         offset_signed_uv [expr {$verify_uv / $gain}] \
         offset_untrimmed_uv [expr {abs(double($settle_uv)) / $gain}] \
@@ -192,6 +192,10 @@ proc calibration::figures {run {require_crossing 1}} {
         offset_untrimmed_signed_uv [expr {$settle_uv / $gain}] \
         gain $gain \
         code [expr {$readback}] \
-        kick_uv $kick \
-        {*}[expr {$cross eq {} ? {} : [list crossing_code $cross code_error_lsb [expr {abs($cross - $readback)}]]}]]
+        kick_uv $kick]
+    if {$cross ne {}} {
+        dict set figures crossing_code $cross
+        dict set figures code_error_lsb [expr {abs($cross - $readback)}]
+    }
+    return $figures
 }
