@@ -257,7 +257,10 @@ In the worst tt sample of the last run the state-0 search ends where out is 3.04
 and the state-1 search where it is 2.60 mV above, so the thresholds are not symmetric and the
 mean keeps a 220 uV term at the output. Such a term does not flip with the swap, so it sits
 ahead of the swap switches (on out, on vcm, or in the switches themselves), and neither more
-fine decisions nor chopping can remove it. The cause is not found yet. The row stays pending.
+fine decisions nor chopping can remove it. Much of it was the trapezoidal rule's numerical
+ringing (below): with Gear integration the same design reads 0.89 LSB at tt, 0.85 at ff_hot
+and 1.17 at ss_cold, where 2 of the 10 samples end more than 1 LSB from the crossing
+(`signoff sim` calibration at each corner). The row stays pending at ss_cold.
 
 Phase margin at ff_hot with the drawn OTA
 -----------------------------------------
@@ -277,13 +280,59 @@ OTA). The row stays pending at 57.5 degrees.
 Offset held over temperature and supply
 ---------------------------------------
 The drift bench finds the code at 27 C and 1.8 V by a trim search on forced codes and then
-holds it at the four ends of the range, with the same process and mismatch. At review the
-first cut left 579 to 637 uV at tt with no mismatch. With the reset dummy and the DAC
-reference that holds the trim step within 3.2% over temperature, it leaves 164 to 263 uV at
-tt, up to 489 uV at ss_cold (at -40 C and 1.62 V, where the spread over samples is largest)
-and up to 539 uV at ff_hot (at 125 C) over 10 samples. Calibrating again after the supply moves
-(row recal) holds 8 to 48 uV at every corner, so `recal` is the way to keep the offset when
-the die's temperature or supply moves. The row stays pending.
+holds it at the four ends of the range, with the same process and mismatch. Three designs
+were run over 10 mismatch samples at each corner:
+
+1. First cut (review): 579 to 637 uV at tt with no mismatch.
+2. The reset dummy and the DAC reference that holds the trim step within 3.2% over
+   temperature: 263 uV at tt, 489 uV at ss_cold and 539 uV at ff_hot (CI sign-off run).
+3. The PMOS cascode bias diode xqd wider than its 0.55 um. At 125 C the low-Vt mirror's gate
+   voltage falls to 0.42 V at tt and 0.34 V at ff, while the old diode set the mirror's
+   drain-source voltage to 0.35 and 0.30 V, so the left cascode xpa kept only 77 and 45 mV
+   and went into triode. The mirror then copied its current with drain voltages 37 to 84 mV
+   apart, and the OTA's offset in phi1 rose from 0.41 to 1.22 mV at tt and from 0.46 to
+   2.73 mV at ff (schematic OTA, code 128, no mismatch). At w = 1.5 the rise fell to 0.36 mV
+   at tt and 0.67 mV at ff, but the mirror's lower drain voltage cut the DC loop gain in phi2
+   from 134 to 110 at tt, and the gain row read 4.94996 there, under its 4.95. At w = 1.0 the
+   cascode keeps 84 mV at ff and 125 C, the mirror 0.17 V at ss and -40 C, gain reads 4.9558
+   at tt and 4.9508 at ff_hot, and the drift bench reads 146 uV at tt, 138 uV at ss_cold and
+   322 uV at ff_hot over 10 samples (`signoff sim` at each corner with Gear integration,
+   extracted OTA and DAC). A standard-Vt mirror nearly removed the rise but puts the left
+   cascode's drain under 0.55 V at ss_cold. The row stays pending at ff_hot; `recal` is the
+   way to keep the offset when the die's temperature moves far from the calibration point.
+
+Trapezoidal ringing in the switched decks
+-----------------------------------------
+With ngspice's default trapezoidal rule, the held offset of one ss_cold sample at -40 C and
+1.62 V came out 540 uV, and the amplify phases of one run differed from one another by up to
+3 mV at the output. Its waveform showed e1, ctop, x and even the s1 gate alternating from one
+10 ns time step to the next all through the reset phase (x between -0.65 and -0.03 mV), the
+trapezoidal rule's numerical ringing, which decays only slowly. With Gear integration the
+same sample reads -9 uV (xqd at w = 1.5), and its amplify phases two to six agree within 0.1 uV. All four
+configurations now set `method=gear`. The
+calibration error that three attempts had put down to a threshold asymmetry ahead of the swap
+switches also fell: calibration_code reads 0.89 LSB at tt, 0.85 at ff_hot and 1.17 at ss_cold
+over 10 samples, against 2.12, 1.40 and 1.33 with the trapezoidal rule.
+
+Simulation time of the whole channel
+------------------------------------
+The trim DAC's 255 unit sources, drawn and simulated as separate devices, made up most of
+the whole channel's transistors, and the sign-off run took 47 minutes on 8 cores. Each bit
+is now one instance with m = 2^k and the kit's mult = 2^k: every copy keeps the unit's
+0.5 um width, so the kit's corner shift is the unit's, and its mismatch sigma falls as
+sqrt(l w mult), as for 2^k separate units. The extracted DAC is merged the same way
+(layout/merge_fingers.py); the drawn array is unchanged and still passes LVS. A calibration
+run at tt (no mismatch) took 200 s before and 96 s after, with the same code and an offset
+0.06 uV apart. Gear integration then took it to 143 s. Two further savings were tried and
+not kept:
+
+- KLU in place of Sparse 1.3 cut the run to 78 s, but one seed of the decision_noise bench
+  stopped with "Too many iterations without convergence" under KLU (with either integration
+  rule) and ran under Sparse 1.3; this ngspice also runs no noise analysis with KLU.
+- `set xtrtol=7`, which stops ngspice from cutting trtol to 1 in decks with A devices, cut the
+  run to 74 s, but calibration_code over 10 samples rose from 0.89 to 2.72 LSB at tt and from
+  1.17 to 2.80 LSB at ss_cold: the held code depends on decisions within a few uV of their
+  threshold, which the looser step control moves.
 
 Decision noise
 --------------

@@ -130,7 +130,9 @@ rows R1 to R11, named as in the review.
        temperature and supply (tt, no mismatch).
      - critical
      - R3's dummy, a DAC reference (l = 16 like the units, fed by a PTAT and a VGS/R current)
-       that keeps the trim step within 5% over temperature, and a `recal` input.
+       that keeps the trim step within 5% over temperature, and a `recal` input. Later, a
+       wider PMOS cascode bias diode keeps the left cascode saturated at 125 C, and the decks
+       integrate with Gear (design notes, "Offset held over temperature and supply").
      - Rows offset_held (drift bench) and recal (recal bench); trim.span_cold_mv and
        trim.span_hot_mv.
    * - R5
@@ -162,7 +164,9 @@ rows R1 to R11, named as in the review.
        at the carries with mismatch.
      - moderate
      - Each bit's switch has one 0.5 um finger for each unit source, and the units are
-       separate instances. Every mismatch sample tried was monotonic, so no bit is unary.
+       drawn as separate devices, simulated as one instance a bit with m and the kit's mult
+       at 2^k (each copy keeps the unit's width and mismatch). Every mismatch sample tried
+       was monotonic, so no bit is unary.
      - trim.dnl_lsb at every corner and over mismatch; row calibration_code.
    * - R9
      - At ss_cold only the lvt NMOS of the input switches conducted, 9.9 kohm at 0.80 V and

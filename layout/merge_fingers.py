@@ -6,9 +6,12 @@ Magic extracts every finger as its own transistor, which makes the whole-channel
 several times slower than the schematic. Fingers in parallel (same nets, with drain and source
 either way round) of the same model, length and finger width are merged into one instance with
 nf, summed width and summed junction areas, but only where the schematic itself draws that
-model, length and finger width as one device of several fingers. Devices that the schematic
-draws as separate instances (the trim DAC's unit sources) stay separate, because the kit shifts
-a device's corner threshold by its total width. Every capacitor is kept.
+model, length and finger width as one device of several fingers. Single-finger devices in
+parallel whose model, length and width the schematic draws with a multiplier m (the trim DAC's
+unit sources) become one instance with m and the kit's mult set to their count, each copy
+keeping its own width, since the kit shifts a device's corner threshold by its total width and
+divides its mismatch by sqrt(l w mult); their junction areas are the group's mean. Every
+capacitor is kept.
 """
 
 import re
@@ -56,11 +59,27 @@ def multi_finger_kinds(schematic):
     return kinds
 
 
+def multiplied_kinds(schematic):
+    """(model, length, width) of every single-finger schematic device with a multiplier m over 1."""
+    kinds = set()
+    for line in joined_lines(schematic):
+        match = DEVICE.match(line.strip())
+        if not match:
+            continue
+        values = parameters(match.group(6))
+        if int(round(values.get("m", 1))) > 1:
+            if int(round(values.get("nf", 1))) != 1:
+                sys.exit(f"merge_fingers: a multiplied device with fingers is not handled: {line}")
+            kinds.add((match.group(5), round(values["l"], 4), round(values["w"], 4)))
+    return kinds
+
+
 def main():
     if len(sys.argv) != 4:
         sys.exit(__doc__)
     schematic, extracted, output = sys.argv[1:]
     kinds = multi_finger_kinds(schematic)
+    copies = multiplied_kinds(schematic)
 
     groups = OrderedDict()
     kept = []
@@ -77,6 +96,18 @@ def main():
             if name not in values:
                 sys.exit(f"merge_fingers: device without {name}: {line}")
         kind = (model, round(values["l"], 4), round(values["w"], 4))
+        if kind in copies and int(round(values.get("nf", 1))) == 1:
+            key = ("copies", tuple(sorted((drain, source))), gate, bulk) + kind
+            if key not in groups:
+                start = {name: 0.0 for name in ("ad", "as", "pd", "ps") if name in values}
+                groups[key] = [drain, gate, source, bulk, model, dict(values, m=0.0, **start)]
+                kept.append(("copies", key))
+            total = groups[key][5]
+            total["m"] += 1
+            for name in ("ad", "as", "pd", "ps"):
+                if name in total:
+                    total[name] += values.get(name, 0.0)
+            continue
         if kind not in kinds:
             kept.append(("device", (drain, gate, source, bulk, model, values)))
             continue
@@ -98,6 +129,15 @@ def main():
     for what, item in kept:
         if what == "line":
             out.append(item)
+            continue
+        if what == "copies":
+            drain, gate, source, bulk, model, values = groups[item]
+            number_of = int(values["m"])
+            count += 1
+            sizes = " ".join(f"{name}={values[name] / number_of:.6g}" for name in ("ad", "as", "pd", "ps")
+                             if name in values)
+            out.append(f"XM{count} {drain} {gate} {source} {bulk} {model} w={values['w']:.6g} l={values['l']:.6g} "
+                       f"nf=1 {sizes} mult={number_of} m={number_of}")
             continue
         if what == "group":
             drain, gate, source, bulk, model, values = groups[item]

@@ -61,19 +61,31 @@ test-benches: rtl
 test-planted:
 	bash tests/planted.sh
 
-# the drawn blocks' configurations first, the whole channel's last, so that its verdict
-# is the last line; any FAIL or ERROR stops make
+# The drawn blocks' configurations run beside the whole channel's, three corners each, so that
+# no core waits; their logs print when they end, and the whole channel's log follows to its
+# verdict, the last line. Any FAIL or ERROR stops make.
 BLOCK_CONFIGS := $(foreach cell,$(LAYOUT_CELLS),signoff/$(cell).toml)
+SIGNOFF_LOGS := $(BUILD)/signoff-logs
 
 signoff-run: rtl generated extract test-rtl test-sizing test-figures test-benches test-planted
 	@echo "Pending (signoff/pending):"
 	@cat signoff/pending
 	@echo
-	@for config in $(BLOCK_CONFIGS); do \
-	    echo "signoff run $$config"; \
-	    signoff run $$config -j $(JOBS) || exit 1; \
-	done
-	signoff run $(SIGNOFF_CONFIG) -j $(JOBS)
+	@rm -rf $(SIGNOFF_LOGS) && mkdir -p $(SIGNOFF_LOGS)
+	@signoff run $(SIGNOFF_CONFIG) -j $(JOBS) > $(SIGNOFF_LOGS)/channel.log 2>&1 & channel=$$!; \
+	set --; \
+	for config in $(BLOCK_CONFIGS); do \
+	    signoff run $$config -j 3 > $(SIGNOFF_LOGS)/$$(basename $$config .toml).log 2>&1 & set -- "$$@" $$!; \
+	done; \
+	failed=0; \
+	for config in $(BLOCK_CONFIGS); do \
+	    wait $$1 || failed=1; shift; \
+	    echo "signoff run $$config -j 3"; cat $(SIGNOFF_LOGS)/$$(basename $$config .toml).log; \
+	done; \
+	echo "signoff run $(SIGNOFF_CONFIG) -j $(JOBS)"; \
+	tail --pid=$$channel -n +1 -f $(SIGNOFF_LOGS)/channel.log; \
+	wait $$channel; status=$$?; \
+	test $$failed = 0 && test $$status = 0
 
 # README's results table from the last sign-off run
 .PHONY: readme-table

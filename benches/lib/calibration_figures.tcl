@@ -1,5 +1,7 @@
 # Calibration figures from the per-period lines that benches/calibration.sp prints
 
+source [file join [file dirname [info script]] number.tcl]
+
 namespace eval calibration {
     variable period 1e-6
     variable sample_lead 2e-9
@@ -8,27 +10,19 @@ namespace eval calibration {
     variable decisions 20
 }
 
-proc calibration::number {value what} {
-    if {![string is double -strict $value] || [string match -nocase *nan* $value]
-        || [string match -nocase *inf* $value]} {
-        return -code error "$what is not a number: \"$value\""
-    }
-    return $value
-}
-
 proc calibration::parse_log {text} {
     set run [dict create samples {} kicks {}]
     foreach line [split $text \n] {
         set line [string trim $line]
         if {[regexp {^(ready_s|readback_code|dvbe_uv)\s*=\s*(\S+)$} $line -> name value]} {
-            dict set run $name [number $value $name]
+            dict set run $name [figures::number $value $name]
         } elseif {[regexp {^sample(\s|$)} $line]} {
             if {[llength $line] != 6} {
                 return -code error "garbled sample line: \"$line\""
             }
             lassign $line - t code zero ready out_uv
             foreach {value what} [list $t time $code code $zero zero $ready ready $out_uv out_uv] {
-                number $value "sample $what"
+                figures::number $value "sample $what"
             }
             dict lappend run samples [list $t [expr {int($code)}] [expr {int($zero)}] [expr {int($ready)}] $out_uv]
         } elseif {[regexp {^kick(\s|$)} $line]} {
@@ -37,7 +31,7 @@ proc calibration::parse_log {text} {
             }
             lassign $line - t up down
             foreach {value what} [list $t time $up up $down down] {
-                number $value "kick $what"
+                figures::number $value "kick $what"
             }
             dict lappend run kicks [list $t $up $down]
         }

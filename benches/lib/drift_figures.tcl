@@ -1,16 +1,10 @@
 # Drift figures from the lines that benches/drift.sp prints
 
+source [file join [file dirname [info script]] number.tcl]
+
 namespace eval drift {
     variable celsius {-40 125}
     variable supplies {1.62 1.98}
-}
-
-proc drift::number {value what} {
-    if {![string is double -strict $value] || [string match -nocase *nan* $value]
-        || [string match -nocase *inf* $value]} {
-        return -code error "$what is not a number: \"$value\""
-    }
-    return $value
 }
 
 # worst held offset over the four ends, each end checked for its temperature and supply
@@ -22,14 +16,14 @@ proc drift::figures {text} {
     foreach line [split $text \n] {
         set line [string trim $line]
         if {[regexp {^(code|gain|offset_cal_uv|return_uv|calibration_uv)\s*=\s*(\S+)$} $line -> name value]} {
-            dict set run $name [number $value $name]
+            dict set run $name [figures::number $value $name]
         } elseif {[regexp {^end(\s|$)} $line]} {
             if {[llength $line] != 5} {
                 return -code error "garbled end line: \"$line\""
             }
             lassign $line - temp supply vbe offset
             foreach {value what} [list $temp temperature $supply supply $vbe vbe $offset offset] {
-                number $value "end $what"
+                figures::number $value "end $what"
             }
             lappend ends [list $temp $supply $offset]
         }
