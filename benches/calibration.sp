@@ -34,11 +34,16 @@ rrecal recal 0 1k
 
 .csparam vfull={vdd}
 
+* forced codes from the read-back code + sweep_low to + sweep_high, one a period, then the
+* input released; the decision-noise bench sets its own (the held code only)
+.csparam sweep_low=-4
+.csparam sweep_high=4
+.csparam run_us=41
 .tran 10n 41u
 .control
 save v(out) v(vcm) v(ready) v(en) v(xdut.cal) v(xdut.strobe) v(xdut.e1) v(xdut.e8)
 + v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(t7)
-let tstop = 41u
+let tstop = run_us*1u
 
 * calibration, up to ready
 stop when v(ready) > $&vhalf
@@ -66,9 +71,9 @@ echo "readback_code = $&code"
 * forced sweep, one code a period
 * Each code is set after a logic clock edge, 200 ns into phi1 from the second on,
 * so that exactly the next edge takes it.
-let step = -4
-while step < 6
-  if step < 5
+let step = sweep_low
+while step <= sweep_high + 1
+  if step <= sweep_high
     let value = code + step
     if value < 0
       let value = 0
@@ -91,8 +96,8 @@ while step < 6
     end
     let bit = bit/2
   end
-  let tnext = tready + 0.2u + (step + 5)*1u
-  if step < 5
+  let tnext = tready + 0.2u + (step - sweep_low + 1)*1u
+  if step <= sweep_high
     stop when time > $&tnext
   end
   resume
@@ -103,7 +108,7 @@ end
 * every amplify phase, sampled 2 ns before phi2 falls, with the code and whether e1 was on
 * both phases
 let period = 2
-while period < 41
+while period < run_us
   let tsample = period*1u - 2n
   meas tran vout find v(out) at=$&tsample
   meas tran vref find v(vcm) at=$&tsample
@@ -132,7 +137,7 @@ while period < 41
 end
 
 * dVBE in the last amplify phase, for the gain
-let tlast = 40u - 2n
+let tlast = (run_us - 1)*1u - 2n
 meas tran vbe1 find v(xdut.e1) at=$&tlast
 meas tran vbe8 find v(xdut.e8) at=$&tlast
 let dvbe_uv = 1e6*(vbe1 - vbe8)

@@ -51,41 +51,20 @@ alterparam vdd=1.8
 reset
 option temp=27
 
-* binary search at 27 C and 1.8 V on the zero-input output, out - vcm at the end of the
-* third amplify phase; three periods from the operating point settle the reset and the code
-let code = 0
-let bit = 128
-while bit >= 1
-  let trial = code + bit
-  let value = trial
-  let weight = 128
-  foreach source vtv7 vtv6 vtv5 vtv4 vtv3 vtv2 vtv1 vtv0
-    if value >= weight
-      alter $source dc=$&supply
-      let value = value - weight
-    else
-      alter $source dc=0
-    end
-    let weight = weight/2
-  end
-  tran 10n 3u
-  meas tran vo find v(out) at=2.998u
-  meas tran vr find v(vcm) at=2.998u
-  let out_uv = 1e6*(vo - vr)
-  echo "search $&trial $&out_uv"
-  * a higher code raises out, so a positive output keeps the bit clear
-  if out_uv < 0
-    let code = trial
-  end
-  destroy all
-  let bit = bit/2
-end
-
-* the nearer of the two codes around the crossing
-let best = code
+* trim search at 27 C and 1.8 V on the zero-input output, out - vcm at the end of the third
+* amplify phase; three periods from the operating point settle the reset and the code.
+* The output is near linear in the code, and a higher code raises it: a line through codes
+* 64 and 192 gives a first code, then single steps go on until the sign changes, and the
+* nearer of the last two codes is held. Five or so runs instead of the ten of a binary search.
+let trial = 64
+let stage = 0
+let best = -1
 let best_uv = 1e9
-let trial = code
-while trial <= code + 1 and trial <= 255
+let out_uv = 0
+let slope = 0
+let step = 0
+let direction = 0
+while stage < 3
   let value = trial
   let weight = 128
   foreach source vtv7 vtv6 vtv5 vtv4 vtv3 vtv2 vtv1 vtv0
@@ -102,12 +81,50 @@ while trial <= code + 1 and trial <= 255
   meas tran vr find v(vcm) at=2.998u
   let out_uv = 1e6*(vo - vr)
   echo "search $&trial $&out_uv"
-  if abs(out_uv) < abs(best_uv)
-    let best = trial
-    let best_uv = out_uv
-  end
+  * shell variables, because destroy takes the vectors with their plot
+  set trial_text = "$&trial"
+  set out_text = "$&out_uv"
   destroy all
-  let trial = trial + 1
+  let trial = $trial_text
+  let out_uv = $out_text
+  if stage = 0
+    set low_text = "$&out_uv"
+    let trial = 192
+    let stage = 1
+  else
+    if stage = 1
+      let slope = (out_uv - $low_text)/128
+      if slope <= 0
+        echo "drift: the output does not rise with the code"
+        quit 1
+      end
+      let trial = floor(64 - $low_text/slope + 0.5)
+      if trial < 0
+        let trial = 0
+      end
+      if trial > 255
+        let trial = 255
+      end
+      let stage = 2
+    else
+      if abs(out_uv) < abs(best_uv)
+        let best = trial
+        let best_uv = out_uv
+      end
+      let step = 1
+      if out_uv >= 0
+        let step = -1
+      end
+      if direction ne 0 and step ne direction
+        let stage = 3
+      end
+      if trial + step < 0 or trial + step > 255
+        let stage = 3
+      end
+      let direction = step
+      let trial = trial + step
+    end
+  end
 end
 echo "code = $&best"
 

@@ -23,9 +23,17 @@ doc/%.png: $(LAYOUT_DIR)/%.gds layout/draw_png.py
 # Magic's extraction, with fingers merged as the schematic draws them (signoff/coetherm.toml)
 MERGED := ota trim_dac
 
-# Each block's own configuration gives Magic's netlist; signoff/coetherm.toml names the merged one.
+# Magic's netlist comes from a copy of each block's configuration without its `extracted` line,
+# since signoff extract copies that file where it is set; the block's own configuration and
+# signoff/coetherm.toml then name the merged netlist.
+EXTRACT_CONFIGS := $(BUILD)/extract-configs
+
 extract: layout
-	for cell in $(LAYOUT_CELLS); do signoff extract signoff/$$cell.toml $$cell || exit 1; done
+	@mkdir -p $(EXTRACT_CONFIGS)
+	for cell in $(LAYOUT_CELLS); do \
+	    grep -v '^extracted = ' signoff/$$cell.toml > $(EXTRACT_CONFIGS)/$$cell.toml && \
+	    signoff extract $(EXTRACT_CONFIGS)/$$cell.toml $$cell || exit 1; \
+	done
 	for cell in $(MERGED); do \
 	    python3 layout/merge_fingers.py circuit/$$cell.spice $(BUILD)/extracted/$$cell.spice \
 	        $(BUILD)/extracted/$$cell.merged.spice || exit 1; \

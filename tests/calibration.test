@@ -104,6 +104,28 @@ test missing-forced-code {a forced sweep with a code left out fails} -body {
     figures_of [edit_line [read_case known.log] "sample 34.998e-06" ""]
 } -returnCodes error -result "forced codes 96 97 98 99 100 101 102 103, expected 96 97 98 99 100 101 102 103 104"
 
+# the decision-noise bench forces only the held code after ready
+proc held_code_only {text} {
+    foreach t {26 27 28 29 31 32 33 34} {
+        set text [edit_line $text "sample ${t}.998e-06" ""]
+    }
+    return $text
+}
+
+test held-code-sweep {with the sweep 0 0, the held code alone gives the swept offset} -body {
+    set figures [calibration::figures [calibration::parse_log [held_code_only [read_case known.log]]] 0 {0 0}]
+    list [dict exists $figures crossing_code] [format %.4f [dict get $figures offset_swept_signed_uv]]
+} -result {0 -3.0156}
+
+test held-code-sweep-wider {with the sweep 0 0, a log with the whole sweep fails} -body {
+    calibration::figures [calibration::parse_log [read_case known.log]] 0 {0 0}
+} -returnCodes error -result "forced codes 96 97 98 99 100 101 102 103 104, expected 100"
+
+test held-code-sweep-missing {with the sweep 0 0, a log without the held code fails} -body {
+    set text [edit_line [held_code_only [read_case known.log]] "sample 30.998e-06" ""]
+    calibration::figures [calibration::parse_log $text] 0 {0 0}
+} -returnCodes error -result "forced codes , expected 100"
+
 test verify-code {a verify cycle at another code than the read-back one fails} -body {
     figures_of [edit_line [read_case known.log] "sample 2.4998e-05" "sample 2.4998e-05 101 1 0 150"]
 } -returnCodes error -result "verify cycle has code 101, zero input 1, ready 0; read back 100"

@@ -88,8 +88,9 @@ proc calibration::crossing {forced readback} {
 }
 
 # With require_crossing 0 a sweep that never crosses vcm leaves the crossing figures out,
-# which a noisy calibration far from its crossing needs.
-proc calibration::figures {run {require_crossing 1}} {
+# which a noisy calibration far from its crossing needs. sweep gives the forced codes'
+# steps from the read-back code, as the deck's sweep_low and sweep_high.
+proc calibration::figures {run {require_crossing 1} {sweep {-4 4}}} {
     variable period
     variable mid_code
     variable decisions
@@ -120,8 +121,9 @@ proc calibration::figures {run {require_crossing 1}} {
             lappend forced_points [list $code $out_uv]
         }
     }
+    lassign $sweep sweep_low sweep_high
     set wanted {}
-    for {set step -4} {$step <= 4} {incr step} {
+    for {set step $sweep_low} {$step <= $sweep_high} {incr step} {
         lappend wanted [expr {min(255, max(0, $readback + $step))}]
     }
     set swept [lsort -integer -unique [lmap point $forced_points {lindex $point 0}]]

@@ -70,6 +70,8 @@ layouts, every other block from its schematic. The rows not met are on signoff/p
 their reasons, and doc/design_notes.rst records how each was tried. Each drawn block also
 has its own configuration (signoff/ota.toml, signoff/trim_dac.toml, signoff/cap_array.toml)
 that checks DRC, LVS and extraction and judges its locked row on the extracted netlist.
+Every configuration has ngspice integrate with Gear, since the trapezoidal rule rang on the
+switched nodes (doc/design_notes.rst).
 Bench CPU times are in doc/bench_times.rst, the runs at the crossings of the ranges in
 doc/crossings.rst, and the design reviews in doc/design_review.rst.
 
@@ -108,7 +110,8 @@ make test    # logic, sizing, figure and bench tests, deliberate test bugs, then
 ```
 
 `make test` prints the list of open items (signoff/pending) and then runs `signoff run` on
-each configuration in signoff/, the whole channel's last. Only a last line of SIGNOFF PASS is
+each configuration in signoff/, the drawn blocks' beside the whole channel's, and prints the
+whole channel's log last. Only a last line of SIGNOFF PASS is
 signed off. SIGNOFF OPEN means that everything that failed is on the pending list. CI
 (`.ci/run`) installs what it uses and calls `make test`.
 
