@@ -39,13 +39,13 @@ xrc vbnc vbnc rs vss sky130_fd_pr__nfet_01v8 w=4.5 l=4 ad=1.31 as=1.31 pd=9.58 p
 xrs rs gn vss vss sky130_fd_pr__nfet_01v8 w=14.4 l=4 nf=3 ad=2.09 as=2.09 pd=20.1 ps=20.1
 xnc vss vbnc vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.6 ps=20.6
 
-* PMOS cascode gate, 5 uA into a diode at about 12 times the cascodes' density
-* Its extra overdrive sets the mirror's drain-source voltage and tracks the current. At 23
-* times (w = 0.55) the mirror took 0.35 V at 125 C while its low-Vt gate voltage fell to 0.42 V,
-* so the left cascode went into triode and the offset rose by 0.8 mV at tt and 2.3 mV at ff.
-* At 8 times (w = 1.5) the mirror's lower drain voltage cut the DC gain, and gain fell under 4.95.
+* PMOS cascode gate, 5 uA into a diode at about 23 times the cascodes' density
+* Its extra overdrive sets the mirror's drain-source voltage and tracks the current. At 125 C
+* the low-Vt mirror's gate voltage falls to 0.34 V at ff, so the left cascode keeps only 45 mV
+* and the offset rises by 2.3 mV; a wider diode keeps it saturated but leaves the mirror too
+* little drain voltage for the gain (4.946 at ff, res low, 125 C, 1.62 V with w = 1.0).
 xqn vbpc gn vss vss sky130_fd_pr__nfet_01v8 w=4.8 l=4 ad=1.39 as=1.39 pd=10.2 ps=10.2
-xqd vbpc vbpc vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xqd vbpc vbpc vdd vdd sky130_fd_pr__pfet_01v8 w=0.55 l=1 ad=0.16 as=0.16 pd=1.68 ps=1.68
 xpc vdd vbpc vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.6 ps=20.6
 
 * PMOS cascodes

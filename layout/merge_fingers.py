@@ -45,41 +45,31 @@ def joined_lines(path):
     return lines
 
 
-def multi_finger_kinds(schematic):
-    """(model, length, finger width) of every schematic device with more than one finger."""
-    kinds = set()
+def schematic_kinds(schematic):
+    """Two sets from the schematic's devices: (model, length, finger width) of each device
+    with more than one finger, and (model, length, width) of each single-finger device with a
+    multiplier m over 1."""
+    fingered, multiplied = set(), set()
     for line in joined_lines(schematic):
         match = DEVICE.match(line.strip())
         if not match:
             continue
         values = parameters(match.group(6))
         fingers = int(round(values.get("nf", 1)))
-        if fingers > 1:
-            kinds.add((match.group(5), round(values["l"], 4), round(values["w"] / fingers, 4)))
-    return kinds
-
-
-def multiplied_kinds(schematic):
-    """(model, length, width) of every single-finger schematic device with a multiplier m over 1."""
-    kinds = set()
-    for line in joined_lines(schematic):
-        match = DEVICE.match(line.strip())
-        if not match:
-            continue
-        values = parameters(match.group(6))
         if int(round(values.get("m", 1))) > 1:
-            if int(round(values.get("nf", 1))) != 1:
+            if fingers != 1:
                 sys.exit(f"merge_fingers: a multiplied device with fingers is not handled: {line}")
-            kinds.add((match.group(5), round(values["l"], 4), round(values["w"], 4)))
-    return kinds
+            multiplied.add((match.group(5), round(values["l"], 4), round(values["w"], 4)))
+        elif fingers > 1:
+            fingered.add((match.group(5), round(values["l"], 4), round(values["w"] / fingers, 4)))
+    return fingered, multiplied
 
 
 def main():
     if len(sys.argv) != 4:
         sys.exit(__doc__)
     schematic, extracted, output = sys.argv[1:]
-    kinds = multi_finger_kinds(schematic)
-    copies = multiplied_kinds(schematic)
+    kinds, copies = schematic_kinds(schematic)
 
     groups = OrderedDict()
     kept = []

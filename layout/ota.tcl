@@ -20,7 +20,7 @@ set devices {
     rs      nfet    rs   gn   vss vss 14.4   4    3
     nc      nfet    vss  vbnc vss vss 10     10   1
     qn      nfet    vbpc gn   vss vss 4.8    4    1
-    qd      pfet    vbpc vbpc vdd vdd 1      1    1
+    qd      pfet    vbpc vbpc vdd vdd 0.55   1    1
     pc      pfet    vdd  vbpc vdd vdd 10     10   1
     pa      pfet    da   vbpc pa  vdd 32     0.5  4
     pb      pfet    out  vbpc pb  vdd 32     0.5  4
