@@ -2,10 +2,12 @@ Bench run times
 ===============
 
 Time of each bench's run at tt (the first mismatch sample where the row has samples) in the
-CI sign-off run of `.ci/run` on a clean clone, read from the start and end of its run folder.
-Eight runs share the 8 cores there, so each figure is close to the run's CPU time. The OTA,
-the trim DAC and the capacitor array are extracted layouts with their fingers merged as the
-schematic draws them; the other blocks are schematics.
+CI sign-off run of `.ci/run` on a clean clone of commit a9a46fb, read from the first and last
+files of its run folder. Eight runs share the 8 cores there, with the drawn blocks' own runs
+beside them for the first minutes, so each figure is close to the run's CPU time. The OTA,
+the trim DAC and the capacitor array are extracted layouts, with the OTA's fingers and the
+DAC's unit copies merged as the schematic draws them; the other blocks are schematics. Every
+deck integrates with Gear.
 
 .. list-table::
    :header-rows: 1
@@ -15,61 +17,67 @@ schematic draws them; the other blocks are schematics.
      - Runs in CI
      - What it simulates
    * - calibration
-     - 305
+     - 265
      - 30
      - whole channel, 41 us transient, calibration and nine forced codes
-   * - decision_noise
-     - 246
-     - 20
-     - decision_sum's .noise, then the calibration deck with seeded noise on vcm
-   * - channel
-     - 196
-     - 3
-     - whole channel, 33 us transient with the logic in Icarus
    * - recal
-     - 158
+     - 316
      - 3
      - whole channel, 66 us transient, supply step and a second calibration
+   * - decision_noise
+     - 167
+     - 20
+     - decision_sum's .noise, then the calibration deck with seeded noise on vcm, 33 us
+   * - channel
+     - 183
+     - 3
+     - whole channel, 33 us transient with the logic in Icarus
+   * - drift
+     - 31
+     - 30
+     - amplifier at zero input, 3 us transients: trim search, gain and four ends
    * - trim
-     - 111
+     - 24
      - 3
      - DAC, DC sweep of all 256 codes and codes 0, 128 and 255 at -40 and 125 C
-   * - drift
-     - 98
-     - 30
-     - amplifier at zero input, 15 transients of 3 us: search, gain and four ends
+   * - phase_drivers
+     - 26
+     - 3
+     - phase drivers alone, clock edges
    * - gain
-     - 44
+     - 18
      - 3
      - amplifier, two input levels, 12 us transient
    * - settle
-     - 41
+     - 14
      - 3
      - amplifier, 100 mV step
    * - loop
-     - 20
+     - 9
      - 3
      - OTA loop gain in phi1 and phi2 at codes 0, 128 and 255
    * - bias_start
-     - 17
+     - 3
      - 3
      - bias start-up with the tail, pair and DAC as load
    * - psrr
-     - 6
+     - 2
      - 3
      - supply rejection, AC
-   * - noise
+   * - decision_sum
+     - 2
      - 3
+     - .noise of one decision
+   * - noise
+     - 1
      - 2
      - .noise at 27 and 125 C
-   * - sizing
-     - 1
-     - 1
-     - one pfet_01v8_lvt against the sizing script
 
 The calibration, decision_noise and drift runs make up most of the sign-off's CPU time: about
-150, 80 and 50 CPU minutes of its 5 or so CPU hours.
+96, 57 and 18 CPU minutes of its 3.3 or so CPU hours (recal 15, channel 9).
 
-That CI run took 47 minutes on 8 cores (315 CPU minutes), over the 30 minutes that CI aims
-at and within its 120-minute limit. The trim DAC's 255 unit sources, drawn and simulated as
-separate devices, set most of a whole-channel run's time.
+That CI run took 26.8 minutes on 8 cores, within the 30 minutes that CI aims at (26.7 on
+commit 440a1ec). The run on commit baf33ea, with the same benches but the binary drift
+search, the full decision-noise deck and the drawn blocks judged on Magic's unmerged
+netlists, took 32.5 minutes, and the one before the trim DAC's bits were merged (commit
+1632eca) 47 minutes.

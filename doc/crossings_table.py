@@ -22,7 +22,8 @@ HEADER = (
     "These runs are outside CI. The OTA, the trim DAC and the capacitor array are simulated\n"
     "from their extracted layouts, the other blocks from their schematics. With no gap\n"
     "between the clock phases the strobe falls on the switch edges and its kick on out grows\n"
-    "to about 1 mV, while the offset after trim stays within 24 uV.\n"
+    "to about 1 mV, while the offset after trim stays within 30 uV. Both runs are of the design\n"
+    "as in commit a9a46fb, and integrate with Gear.\n"
 )
 
 

@@ -242,7 +242,7 @@ Calibration code against the zero-input crossing
 ------------------------------------------------
 The calibration_code row asks the held code to lie within 1 LSB of the code where the
 zero-input output crosses vcm. One LSB is about 75 uV at the output (15 to 19 uV at the input),
-so the row is far tighter than offset_trimmed, which every sample meets with 32.8 uV or less.
+so the row is far tighter than offset_trimmed, which every sample meets with 21.7 uV or less.
 Three designs were run over 10 mismatch samples (calibration bench, CI sign-off runs):
 
 1. First cut, two searches with the comparator swapped between them and their rounded mean:
@@ -257,15 +257,17 @@ In the worst tt sample of the last run the state-0 search ends where out is 3.04
 and the state-1 search where it is 2.60 mV above, so the thresholds are not symmetric and the
 mean keeps a 220 uV term at the output. Such a term does not flip with the swap, so it sits
 ahead of the swap switches (on out, on vcm, or in the switches themselves), and neither more
-fine decisions nor chopping can remove it. Much of it was the trapezoidal rule's numerical
-ringing (below): with Gear integration the same design reads 0.89 LSB at tt, 0.85 at ff_hot
-and 1.17 at ss_cold, where 2 of the 10 samples end more than 1 LSB from the crossing
-(`signoff sim` calibration at each corner). The row stays pending at ss_cold.
+fine decisions nor chopping can remove it. Part of it was the trapezoidal rule's numerical
+ringing (below): with Gear integration the CI sign-off run on commit a9a46fb reads 0.69 LSB
+at ss_cold and 0.90 at ff_hot, with every sample within 1 LSB, and 2.16 LSB at tt, where one
+sample of 10 ends more than 1 LSB from the crossing. What is left comes from decisions within
+a few uV of their threshold, where the held code also moves with the simulator's step
+control (next entries). The row stays pending.
 
 Phase margin at ff_hot with the drawn OTA
 -----------------------------------------
 On its schematic the OTA keeps 62.3 degrees at ff_hot (least of codes 0, 128 and 255, in
-phi1). With the extracted OTA the loop bench reads 57.5 degrees there, because the pair's
+phi1). With the extracted OTA the loop bench read 57.5 degrees there, because the pair's
 fingers add about 165 fF on each folding node and 120 fF on each input. Three tries:
 
 1. The OTA as drawn, reset switch w = 3 with its 1.5 um dummy: 57.5 degrees.
@@ -275,7 +277,10 @@ fingers add about 165 fF on each folding node and 120 fF on each input. Three tr
 A wider reset switch moves its pole up but leaves the folding-node pole, and each width also
 moves the charge that the dummy must cancel, so the design keeps w = 3. More load on out
 would buy margin at ff_hot but settling at ss_cold has only 3% left (0.0975% on the extracted
-OTA). The row stays pending at 57.5 degrees.
+OTA). A wider PMOS cascode bias diode (next entry), which keeps the left cascode saturated
+at 125 C, brought it to 58.6 degrees at ff_hot (CI sign-off run on commit 440a1ec), but it
+cost the gain at the crossings and was not kept. The row stays pending at 57.5 degrees (CI
+sign-off run on commit a9a46fb; 61.1 at tt and 61.0 at ss_cold).
 
 Offset held over temperature and supply
 ---------------------------------------
@@ -294,12 +299,18 @@ were run over 10 mismatch samples at each corner:
    2.73 mV at ff (schematic OTA, code 128, no mismatch). At w = 1.5 the rise fell to 0.36 mV
    at tt and 0.67 mV at ff, but the mirror's lower drain voltage cut the DC loop gain in phi2
    from 134 to 110 at tt, and the gain row read 4.94996 there, under its 4.95. At w = 1.0 the
-   cascode keeps 84 mV at ff and 125 C, the mirror 0.17 V at ss and -40 C, gain reads 4.9558
-   at tt and 4.9508 at ff_hot, and the drift bench reads 146 uV at tt, 138 uV at ss_cold and
-   322 uV at ff_hot over 10 samples (`signoff sim` at each corner with Gear integration,
-   extracted OTA and DAC). A standard-Vt mirror nearly removed the rise but puts the left
-   cascode's drain under 0.55 V at ss_cold. The row stays pending at ff_hot; `recal` is the
-   way to keep the offset when the die's temperature moves far from the calibration point.
+   cascode keeps 84 mV at ff and 125 C and the mirror 0.17 V at ss and -40 C; the CI sign-off
+   run on commit 440a1ec read 146 uV at tt, 138 uV at ss_cold and 322 uV at ff_hot over 10
+   samples, gain 4.9508 at ff_hot and phase margin 58.6 degrees there, but the crossings run
+   (`make crossings`) read gain 4.9458 at ff, res low, 125 C and 1.62 V, where the design had
+   held 4.9504 at every crossing. A standard-Vt mirror nearly removed the rise but puts the
+   left cascode's drain under 0.55 V at ss_cold.
+
+The diode stays at w = 0.55, and the row stays pending with 577 uV at ff_hot, 271 uV at tt and
+168 uV at ss_cold (CI sign-off run on commit a9a46fb, Gear integration). A bias for the PMOS cascodes that follows the mirror's own gate voltage,
+rather than a diode of its own, would keep both devices saturated over temperature; it is not
+built. `recal` is the way to keep the offset when the die's temperature moves far from the
+calibration point.
 
 Trapezoidal ringing in the switched decks
 -----------------------------------------
@@ -308,11 +319,11 @@ With ngspice's default trapezoidal rule, the held offset of one ss_cold sample a
 3 mV at the output. Its waveform showed e1, ctop, x and even the s1 gate alternating from one
 10 ns time step to the next all through the reset phase (x between -0.65 and -0.03 mV), the
 trapezoidal rule's numerical ringing, which decays only slowly. With Gear integration the
-same sample reads -9 uV (xqd at w = 1.5), and its amplify phases two to six agree within 0.1 uV. All four
-configurations now set `method=gear`. The
-calibration error that three attempts had put down to a threshold asymmetry ahead of the swap
-switches also fell: calibration_code reads 0.89 LSB at tt, 0.85 at ff_hot and 1.17 at ss_cold
-over 10 samples, against 2.12, 1.40 and 1.33 with the trapezoidal rule.
+same sample reads -9 uV (xqd at w = 1.5), and its amplify phases two to six agree within
+0.1 uV. All four configurations now set `method=gear`. The calibration error that three
+attempts had put down to a threshold asymmetry ahead of the swap switches also fell:
+calibration_code read 0.89 LSB at tt, 0.85 at ff_hot and 1.17 at ss_cold over 10 samples
+(`signoff sim`, xqd at w = 1.5), against 2.12, 1.40 and 1.33 with the trapezoidal rule.
 
 Simulation time of the whole channel
 ------------------------------------
@@ -334,16 +345,33 @@ not kept:
   1.17 to 2.80 LSB at ss_cold: the held code depends on decisions within a few uV of their
   threshold, which the looser step control moves.
 
+With Gear the CI run took 32.5 minutes (`.ci/run` on a clean clone of commit baf33ea), so
+three more changes cut work that measured nothing:
+
+- The drift bench's trim search draws a line through codes 64 and 192 and steps from its
+  crossing until the sign changes: four or five 3 us runs instead of the ten of a binary
+  search, with the same rule for the held code (the nearer of the two codes about zero).
+- The decision_noise bench forces only the held code after ready, not the nine codes that
+  the calibration bench sweeps for its crossing: 33 us instead of 41, with the gain from
+  the same released amplify phase.
+- The drawn blocks' own configurations judge their rows on the merged extraction, as the
+  whole channel does; the trim bench on Magic's 849 transistors took about 6 minutes a
+  corner beside the whole channel's run.
+
+The CI run on commit a9a46fb then took 26.8 minutes (doc/bench_times.rst).
+
 Decision noise
 --------------
 The decision_sum bench sizes the noise of one calibration decision from .noise: the OTA,
 switches and preamp in the amplify phase, referred to e1 by the mid-band gain, and the voltage
 that Cs holds when the reset switch opens. It reads 110 uV rms at tt, 93 uV at ss_cold and
-129 uV at ff_hot (schematic with the extracted core). The calibration takes 20 decisions
-(16 in the two searches and 4 fine), and the mean of two independent searches leaves about
-sigma / sqrt(2). Half an LSB plus three times that gives 242, 206 and 284 uV, so the ff_hot
-corner misses the 250 uV limit. The decision_noise bench injects the sized noise as seeded
-steps on vcm and runs the whole calibration over 20 seeds at tt.
+129 uV at ff_hot (schematic with the extracted core, CI sign-off run on commit a9a46fb). The
+calibration takes 20 decisions (16 in the two searches and 4 fine), and the mean of two
+independent searches leaves about sigma / sqrt(2). Half an LSB plus three times that gives
+242, 206 and 284 uV, so the ff_hot corner misses the 250 uV limit. The decision_noise bench
+injects the sized noise as seeded steps on vcm and runs the whole calibration over 20 seeds
+at tt: the held offset has a mean of 8 uV and a sigma of 92 uV, so mean - 3 sigma is -268 uV
+and mean + 3 sigma 285 uV (the same run; -498 and +343 uV with the trapezoidal rule).
 
 Drift bench at the corners
 --------------------------
@@ -356,7 +384,9 @@ while the 10 ns time step leaves up to 6 uV.
 Settling and phase margin at the crossings
 ------------------------------------------
 The crossings run (`make crossings`, doc/crossings.rst) holds gain, trim_span and
-bias_startup at all 20 crossings but misses two rows. Settling reads 0.109% at ff with res
-high, -40 C and 1.62 V, where the bias resistor's high corner sets a lower gm1 than at ff_hot, and the
-phase margin falls to 57.2 degrees at ff with res low, 125 C and 1.62 V. Both follow from the
-drawn pair's folding-node capacitance described above, and both stay open.
+bias_startup at all 20 crossings but misses two rows. Settling reads 0.109% at ff and
+0.104% at tt, each with res high, -40 C and 1.62 V, where the bias resistor's high corner sets
+a lower gm1, and the phase margin falls to 57.2 degrees at ff with res low, 125 C and 1.62 V
+(design of commit a9a46fb, Gear integration). Both follow from the drawn pair's folding-node
+capacitance described above: a faster loop for the first costs margin for the second. Both
+stay open.

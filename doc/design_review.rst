@@ -130,9 +130,9 @@ rows R1 to R11, named as in the review.
        temperature and supply (tt, no mismatch).
      - critical
      - R3's dummy, a DAC reference (l = 16 like the units, fed by a PTAT and a VGS/R current)
-       that keeps the trim step within 5% over temperature, and a `recal` input. Later, a
-       wider PMOS cascode bias diode keeps the left cascode saturated at 125 C, and the decks
-       integrate with Gear (design notes, "Offset held over temperature and supply").
+       that keeps the trim step within 5% over temperature, and a `recal` input. Later the
+       decks integrate with Gear; a wider PMOS cascode bias diode was tried and not kept
+       (design notes, "Offset held over temperature and supply").
      - Rows offset_held (drift bench) and recal (recal bench); trim.span_cold_mv and
        trim.span_hot_mv.
    * - R5

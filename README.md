@@ -25,20 +25,20 @@ current DAC in the OTA's folding nodes.
 
 <!-- results: written by doc/results_table.py -->
 
-From `.ci/run` on a clean clone of commit 1632eca (`signoff run signoff/coetherm.toml`, verdict SIGNOFF OPEN). The OTA, trim DAC and capacitor array are simulated from their extracted layouts, the other blocks from their schematics; signoff's status column says "on the schematic" whenever any block of a run is a schematic.
+From `.ci/run` on a clean clone of commit a9a46fb (`signoff run signoff/coetherm.toml`, verdict SIGNOFF OPEN). The OTA, trim DAC and capacitor array are simulated from their extracted layouts, the other blocks from their schematics; signoff's status column says "on the schematic" whenever any block of a run is a schematic.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Trim |
 |---|---|---|---|---|---|---|---|---|
-| PTAT output against 5 kT/q ln 8 after calibration, typical | at least -3, at most 3 | 0.64669 | % | tt | 0.64669 | 0.64669 | met on the schematic | after trim |
-| PTAT output against 5 kT/q ln 8 after calibration | at least -3, at most 3 | 0.79176 | % | ff_hot | 0.53522 | 0.79176 | met on the schematic | after trim |
-| Enable to calibrated output, whole channel | at most 30 | 27 | us | ss_cold | 27 | 27 | met on the schematic | after trim |
-| Supply current, schematic | at most 260 | 208.6 | uA | tt | 208.6 | 208.6 | met on the schematic | after trim |
-| Input-referred offset after calibration | at most 250 | 32.831 | uV | tt sample 8 | 0.20169 | 32.831 | met on the schematic | after trim |
-| Input-referred offset after calibration, stretch | at most 120 | 32.831 | uV | tt sample 8 | 0.20169 | 32.831 | met on the schematic (stretch) | after trim |
-| Input-referred offset before calibration, reported | no limit | 192.19 | uV | tt sample 1 | 17.107 | 900.6 | measured on the schematic (stretch) | before trim, code 128 |
-| Calibration code against the code swept at zero input | at most 1 | 2.1225 | LSB | tt sample 8 | 0.002997 | 2.1225 | missed on the schematic | after trim |
-| Closed-loop gain, extracted core | at least 4.95, at most 5.05 | 4.9551 | V/V | ff_hot | 4.9551 | 4.9614 | met on the schematic | before trim, code 128 |
-| Error 450 ns into the amplify phase after a 100 mV input step, extracted core | at most 0.1 | 0.097494 | % | ss_cold | 0.024524 | 0.097494 | met on the schematic | before trim, code 128 |
+| PTAT output against 5 kT/q ln 8 after calibration, typical | at least -3, at most 3 | 0.68071 | % | tt | 0.68071 | 0.68071 | met on the schematic | after trim |
+| PTAT output against 5 kT/q ln 8 after calibration | at least -3, at most 3 | 0.78977 | % | ff_hot | 0.54221 | 0.78977 | met on the schematic | after trim |
+| Enable to calibrated output, whole channel | at most 30 | 27 | us | tt | 27 | 27 | met on the schematic | after trim |
+| Supply current, schematic | at most 260 | 208.59 | uA | tt | 208.59 | 208.59 | met on the schematic | after trim |
+| Input-referred offset after calibration | at most 250 | 20.132 | uV | tt sample 1 | 1.5121 | 20.132 | met on the schematic | after trim |
+| Input-referred offset after calibration, stretch | at most 120 | 20.132 | uV | tt sample 1 | 1.5121 | 20.132 | met on the schematic (stretch) | after trim |
+| Input-referred offset before calibration, reported | no limit | 182.13 | uV | tt sample 1 | 17.852 | 902.21 | measured on the schematic (stretch) | before trim, code 128 |
+| Calibration code against the code swept at zero input | at most 1 | 2.1638 | LSB | tt sample 1 | 0.063739 | 2.1638 | missed on the schematic | after trim |
+| Closed-loop gain, extracted core | at least 4.95, at most 5.05 | 4.9609 | V/V | tt | 4.9609 | 4.9615 | met on the schematic | before trim, code 128 |
+| Error 450 ns into the amplify phase after a 100 mV input step, extracted core | at most 0.1 | 0.097627 | % | ss_cold | 0.024725 | 0.097627 | met on the schematic | before trim, code 128 |
 | Least phase margin of the OTA in each of its feedback configurations | at least 60 | 57.533 | deg | ff_hot | 57.533 | 61.081 | missed on the schematic | before trim, code 128 |
 | Input-referred noise, 100 Hz to 10 MHz, amplify phase, schematic .noise estimate | at most 80 | 76.677 | uV | tt temp=125 | 68.793 | 76.677 | met on the schematic | before trim, code 128 |
 | Sampled kT/C of the sampling capacitor, stated beside the noise | no limit | 64.374 | uV | tt temp=27 | 64.374 | 74.142 | measured on the schematic (stretch) | before trim, code 128 |
@@ -54,13 +54,13 @@ From `.ci/run` on a clean clone of commit 1632eca (`signoff run signoff/coetherm
 | Worst setup slack, slow and fast | at least 0 |  | ns |  |  |  | not measured | logic, not built |
 | Worst hold slack, slow and fast | at least 0 |  | ns |  |  |  | not measured | logic, not built |
 | Routing violations | at most 0 |  |  |  |  |  | not measured | logic, not built |
-| Input-referred offset of a code found at 27 C and 1.8 V, held at -40 and 125 C, 1.62 and 1.98 V | at most 250 | 539.13 | uV | ff_hot sample 3 | 56.686 | 539.13 | missed on the schematic | after trim, code held from 27 C and 1.8 V |
-| Input-referred offset after a recalibration at 1.98 V, first calibrated at 1.62 V | at most 250 | 48.026 | uV | ss_cold | 8.4337 | 48.026 | met on the schematic | after a second trim at 1.98 V |
-| Offset held after a calibration with seeded decision noise, mean and 3 sigma over 20 seeds | at least -250, at most 250 | -497.74 | uV | tt, 3sigma of 20 samples | -497.74 | 343.06 | missed on the schematic | after trim, with decision noise |
+| Input-referred offset of a code found at 27 C and 1.8 V, held at -40 and 125 C, 1.62 and 1.98 V | at most 250 | 577.3 | uV | ff_hot sample 3 | 39.942 | 577.3 | missed on the schematic | after trim, code held from 27 C and 1.8 V |
+| Input-referred offset after a recalibration at 1.98 V, first calibrated at 1.62 V | at most 250 | 13.206 | uV | ss_cold | 0.28223 | 13.206 | met on the schematic | after a second trim at 1.98 V |
+| Offset held after a calibration with seeded decision noise, mean and 3 sigma over 20 seeds | at least -250, at most 250 | 284.76 | uV | tt, 3sigma of 20 samples | -267.81 | 284.76 | missed on the schematic | after trim, with decision noise |
 | Half a trim step plus 3 sigma of the decision noise left after calibration, from .noise | at most 250 | 283.59 | uV | ff_hot | 205.9 | 283.59 | missed on the schematic | calculated from .noise |
-| Comparator strobe to the next switch edge (e8 opening, e1 opening in calibration, reset closing) | at least 5 | 6.588 | ns | ff_hot | 6.588 | 9.467 | met on the schematic | no trim |
-| Gap between the e1 and e8 switches, both ways | at least 1 | 4.687 | ns | ss_cold | 4.687 | 6.076 | met on the schematic | no trim |
-| Reset switch opening ahead of the e1 switch at the end of phi1 | at least 1 | 2.403 | ns | ff_hot | 2.403 | 4.41 | met on the schematic | no trim |
+| Comparator strobe to the next switch edge (e8 opening, e1 opening in calibration, reset closing) | at least 5 | 6.554 | ns | ff_hot | 6.554 | 9.489 | met on the schematic | no trim |
+| Gap between the e1 and e8 switches, both ways | at least 1 | 4.637 | ns | ss_cold | 4.637 | 6.039 | met on the schematic | no trim |
+| Reset switch opening ahead of the e1 switch at the end of phi1 | at least 1 | 2.407 | ns | ff_hot | 2.407 | 4.405 | met on the schematic | no trim |
 
 <!-- end of results -->
 
