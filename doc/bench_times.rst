@@ -77,7 +77,8 @@ The calibration, decision_noise and drift runs make up most of the sign-off's CP
 96, 57 and 18 CPU minutes of its 3.3 or so CPU hours (recal 15, channel 9).
 
 That CI run took 26.8 minutes on 8 cores, within the 30 minutes that CI aims at (26.7 on
-commit 440a1ec). The run on commit baf33ea, with the same benches but the binary drift
+commit 440a1ec). The next run, on commit 2101c6f, which changes only docs and the pending
+list, took 29.9 minutes on the same machine: the margin under 30 minutes is small. The run on commit baf33ea, with the same benches but the binary drift
 search, the full decision-noise deck and the drawn blocks judged on Magic's unmerged
 netlists, took 32.5 minutes, and the one before the trim DAC's bits were merged (commit
 1632eca) 47 minutes.
