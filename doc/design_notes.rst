@@ -296,9 +296,11 @@ were run over 10 mismatch samples at each corner:
    drain-source voltage to 0.35 and 0.30 V, so the left cascode xpa kept only 77 and 45 mV
    and went into triode. The mirror then copied its current with drain voltages 37 to 84 mV
    apart, and the OTA's offset in phi1 rose from 0.41 to 1.22 mV at tt and from 0.46 to
-   2.73 mV at ff (schematic OTA, code 128, no mismatch). At w = 1.5 the rise fell to 0.36 mV
-   at tt and 0.67 mV at ff, but the mirror's lower drain voltage cut the DC loop gain in phi2
-   from 134 to 110 at tt, and the gain row read 4.94996 there, under its 4.95. At w = 1.0 the
+   2.73 mV at ff (operating points of the schematic OTA in phi1 at code 128, no mismatch, from
+   a scratch deck built on the loop bench's netlist, not kept in the project). At w = 1.5 the
+   rise fell to 0.36 mV at tt and 0.67 mV at ff (the same scratch deck), but the mirror's lower
+   drain voltage cut the DC loop gain in phi2 from 134 to 110 at tt, and the gain row read
+   4.94996 there, under its 4.95 (`signoff sim` loop and gain at tt, extracted core). At w = 1.0 the
    cascode keeps 84 mV at ff and 125 C and the mirror 0.17 V at ss and -40 C; the CI sign-off
    run on commit 440a1ec read 146 uV at tt, 138 uV at ss_cold and 322 uV at ff_hot over 10
    samples, gain 4.9508 at ff_hot and phase margin 58.6 degrees there, but the crossings run
@@ -306,17 +308,18 @@ were run over 10 mismatch samples at each corner:
    held 4.9504 at every crossing. A standard-Vt mirror nearly removed the rise but puts the
    left cascode's drain under 0.55 V at ss_cold.
 
-The diode stays at w = 0.55, and the row stays pending with 577 uV at ff_hot, 271 uV at tt and
-168 uV at ss_cold (CI sign-off run on commit a9a46fb, Gear integration). A bias for the PMOS cascodes that follows the mirror's own gate voltage,
-rather than a diode of its own, would keep both devices saturated over temperature; it is not
-built. `recal` is the way to keep the offset when the die's temperature moves far from the
+The diode stays at w = 0.55, and the row stays pending with 577 uV at ff_hot, 271 uV at tt
+and 168 uV at ss_cold (CI sign-off run on commit a9a46fb, Gear integration, extracted core).
+A bias for the PMOS cascodes that follows the mirror's own gate voltage, rather than a diode
+of its own, would keep both devices saturated over temperature; it is not built. `recal` is the way to keep the offset when the die's temperature moves far from the
 calibration point.
 
 Trapezoidal ringing in the switched decks
 -----------------------------------------
 With ngspice's default trapezoidal rule, the held offset of one ss_cold sample at -40 C and
-1.62 V came out 540 uV, and the amplify phases of one run differed from one another by up to
-3 mV at the output. Its waveform showed e1, ctop, x and even the s1 gate alternating from one
+1.62 V came out 540 uV (`signoff sim` drift at ss_cold, extracted core, xqd at w = 1.5), and
+the amplify phases of one run differed from one another by up to 3 mV at the output. Its
+waveform, from a copy of that run's deck that also saves the internal nodes, showed e1, ctop, x and even the s1 gate alternating from one
 10 ns time step to the next all through the reset phase (x between -0.65 and -0.03 mV), the
 trapezoidal rule's numerical ringing, which decays only slowly. With Gear integration the
 same sample reads -9 uV (xqd at w = 1.5), and its amplify phases two to six agree within
@@ -333,9 +336,10 @@ is now one instance with m = 2^k and the kit's mult = 2^k: every copy keeps the 
 0.5 um width, so the kit's corner shift is the unit's, and its mismatch sigma falls as
 sqrt(l w mult), as for 2^k separate units. The extracted DAC is merged the same way
 (layout/merge_fingers.py); the drawn array is unchanged and still passes LVS. A calibration
-run at tt (no mismatch) took 200 s before and 96 s after, with the same code and an offset
-0.06 uV apart. Gear integration then took it to 143 s. Two further savings were tried and
-not kept:
+run at tt (no mismatch, `signoff sim` on this machine alone, extracted core) took 200 s
+before and 96 s after, with the same code and an offset 0.06 uV apart. Gear integration then
+took it to 143 s. Two further savings were tried, on copies of that run's deck and with
+`signoff sim`, and not kept:
 
 - KLU in place of Sparse 1.3 cut the run to 78 s, but one seed of the decision_noise bench
   stopped with "Too many iterations without convergence" under KLU (with either integration
