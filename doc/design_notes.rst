@@ -394,3 +394,15 @@ a lower gm1, and the phase margin falls to 57.2 degrees at ff with res low, 125 
 (design of commit a9a46fb, Gear integration). Both follow from the drawn pair's folding-node
 capacitance described above: a faster loop for the first costs margin for the second. Both
 stay open.
+
+High injection in the pnp pair
+------------------------------
+A first look at the temperature error, the pnp bench's dVBE from -40 to 125 C in 15 C steps
+turned into a temperature after a one-point trim at 27 C, gave 1.52 C at tt, 1.43 C at
+ss_cold and 1.57 C at ff_hot at 125 C with one unit against eight, from the pair and its bias
+alone. The gm-constant bias had raised the emitter sources to 5.1 uA (4.5 uA at -40 C,
+5.9 uA at 125 C), and at that density the unit device's dVBE bends upward with temperature.
+With ideal 2 uA sources the same pair gave 0.75 C. The pair is now four units against 32 at
+the same current, so the noise is unchanged, and the error is 0.64 C at tt, 0.55 C at ss_cold
+and 0.72 C at ff_hot (scratch copy of the pnp bench with twelve temperatures, `signoff sim`
+at each corner, schematic).
