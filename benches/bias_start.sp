@@ -40,46 +40,6 @@ let itail = i(vda) + i(vdb)
 let ipair = i(vdb) - i(vda)
 let idac = i(vfa) + i(vfb)
 let icore = @m.xb.xm4.msky130_fd_pr__pfet_01v8[id]
-meas tran ifinal avg iref from=11u to=12u
-meas tran core avg icore from=11u to=12u
-meas tran tail avg itail from=11u to=12u
-meas tran pair avg ipair from=11u to=12u
-meas tran dac avg idac from=11u to=12u
-meas tran ten when v(en)={vdd/2} rise=1
-let band = abs(iref/ifinal - 1)
-meas tran tlast when band=0.01 fall=last
-let core_band = abs(icore/core - 1)
-meas tran tcore when core_band=0.01 fall=last
-let dac_band = abs(idac/dac - 1)
-meas tran tdac when dac_band=0.01 fall=last
-
-* start-up of the core and of the comparator reference copy, whichever is later
-if ifinal > 1e-6 and ten > 0 and tlast > ten and tcore > ten
-  let startup_us = (tlast - ten)*1e6
-  if tcore > tlast
-    let startup_us = (tcore - ten)*1e6
-  end
-  let ibias_ua = ifinal*1e6
-  echo "startup_us = $&startup_us"
-  echo "ibias_ua = $&ibias_ua"
-else
-  echo "bias_start: no start-up seen"
-end
-
-* core, tail and DAC currents and the pair's gm, from 11 to 12 us
-if core > 1e-6 and tail > 1e-5 and dac > 1e-6 and tdac > ten
-  let core_ua = core*1e6
-  let tail_ua = tail*1e6
-  let gm1_us = pair/1e-3*1e6
-  let dac_ua = dac*1e6
-  let dac_start_us = (tdac - ten)*1e6
-  echo "core_ua = $&core_ua"
-  echo "tail_ua = $&tail_ua"
-  echo "gm1_us = $&gm1_us"
-  echo "dac_ua = $&dac_ua"
-  echo "dac_start_us = $&dac_start_us"
-else
-  echo "bias_start: currents out of range"
-end
+.include $ROOT/benches/measure/bias_start.inc
 .endc
 .end

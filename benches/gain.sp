@@ -13,16 +13,6 @@ ce8 e8 0 2p
 .tran 2n 12.1u
 .control
 run
-meas tran o1 find v(out) at=6.0u
-meas tran o2 find v(out) at=12.0u
-let vdiff = v(e1) - v(e8)
-meas tran d1 find vdiff at=6.0u
-meas tran d2 find vdiff at=12.0u
-if abs(d2 - d1) > 0.01
-  let gain = (o2 - o1)/(d2 - d1)
-  echo "gain = $&gain"
-else
-  echo "gain: input step missing"
-end
+.include $ROOT/benches/measure/gain.inc
 .endc
 .end

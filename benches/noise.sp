@@ -42,13 +42,10 @@ op
 let ktc_uv = 1e6*sqrt(1.380649e-23*(v(tk)+273.15)/1e-12)
 echo "ktc_uv = $&ktc_uv"
 alter vcmsrc ac = 1
-noise v(out) vcmsrc dec 20 100 10meg 1
-setplot noise2
+.include $ROOT/benches/measure/noise.inc
 
-* input-referred through the nominal gain of 5
-let input_uv = 1e6*onoise_total/5
-echo "input_uv = $&input_uv"
-
-
+* spectrum for the datasheet plot, in the run folder
+setplot noise1
+wrdata noise_spectrum.txt onoise_spectrum
 .endc
 .end

@@ -31,17 +31,10 @@ ce8 e8 0 2p
 .tran 1n 7.6u
 .control
 run
-meas tran tstart when v(phi2)={vdd/2} rise=5
-meas tran vstart find v(out) at=4.5u
-meas tran vfinal find v(out) at=7.49u
-if tstart > 4.4u and abs(vfinal - vstart) > 0.3
-  meas tran v450 find v(out) at=$&tstart+450n
-  let error_pct = 100*abs(v450 - vfinal)/abs(vfinal - vstart)
-  let step_mv = 1e3*(vfinal - vstart)
-  echo "step_mv = $&step_mv"
-  echo "error_pct = $&error_pct"
-else
-  echo "settle: no output step"
-end
+
+* waveform for the plot, in the run folder
+wrdata settle_wave.txt v(out)
+
+.include $ROOT/benches/measure/settle.inc
 .endc
 .end

@@ -47,58 +47,21 @@ cadc out 0 2p
 * every code at the corner's temperature
 dc vcode 0 255 1
 let level = v(out)
-let up = level[255] - level[128]
-let down = level[128] - level[0]
-let up_mv = up * 1e3
-let down_mv = down * 1e3
-let span_mv = up_mv
-if down_mv < up_mv
-  let span_mv = down_mv
-end
-let lsb = (level[255] - level[0]) / 255
-let dnl_lsb = 0
-let step = 0
-while step < 255
-  let dnl = abs((level[step + 1] - level[step]) / lsb - 1)
-  if dnl > dnl_lsb
-    let dnl_lsb = dnl
-  end
-  let step = step + 1
-end
-if minimum(level) > 0.2 and maximum(level) < 0.8 and lsb > 0
-  echo "up_mv = $&up_mv"
-  echo "down_mv = $&down_mv"
-  echo "span_mv = $&span_mv"
-  echo "dnl_lsb = $&dnl_lsb"
-else
-  echo "trim: output out of range at the corner's temperature"
-end
+.include $ROOT/benches/measure/trim.inc
 
 * codes 0, 128 and 255 at both ends of the range
 option temp = -40
 dc vcode 0 255 127.5
-let cold = v(out)
-let span_cold_mv = (cold[2] - cold[1]) * 1e3
-if (cold[1] - cold[0]) * 1e3 < span_cold_mv
-  let span_cold_mv = (cold[1] - cold[0]) * 1e3
-end
-if minimum(cold) > 0.2 and maximum(cold) < 0.8
-  echo "span_cold_mv = $&span_cold_mv"
-else
-  echo "trim: output out of range at -40 C"
-end
+let ends = v(out)
+set side = cold
+set celsius = -40
+.include $ROOT/benches/measure/trim_ends.inc
 
 option temp = 125
 dc vcode 0 255 127.5
-let hot = v(out)
-let span_hot_mv = (hot[2] - hot[1]) * 1e3
-if (hot[1] - hot[0]) * 1e3 < span_hot_mv
-  let span_hot_mv = (hot[1] - hot[0]) * 1e3
-end
-if minimum(hot) > 0.2 and maximum(hot) < 0.8
-  echo "span_hot_mv = $&span_hot_mv"
-else
-  echo "trim: output out of range at 125 C"
-end
+let ends = v(out)
+set side = hot
+set celsius = 125
+.include $ROOT/benches/measure/trim_ends.inc
 .endc
 .end

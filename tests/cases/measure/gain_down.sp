@@ -1,0 +1,13 @@
+Gain measure: out follows 5.1 times e1 - e8 less 20 mV, input stepped down by 30 mV at 6.2 us
+.option num_threads=1
+ve1 e1 0 0.7
+ve8 e8 0 pwl(0 0.64 6.2u 0.64 6.21u 0.67)
+bout out 0 v = 0.43 + 5.1*(v(e1) - v(e8))
+rout out 0 1meg
+
+.tran 2n 12.1u
+.control
+run
+.include ../../../benches/measure/gain.inc
+.endc
+.end
