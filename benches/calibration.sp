@@ -39,7 +39,8 @@ rrecal recal 0 1k
 .csparam sweep_low=-4
 .csparam sweep_high=4
 .csparam run_us=41
-.tran 10n 41u
+* the last amplify phase sampled ends at run_us - 1, so the run stops just after it
+.tran 10n 40.1u
 .control
 save v(out) v(vcm) v(ready) v(en) v(xdut.cal) v(xdut.strobe) v(xdut.e1) v(xdut.e8)
 + v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(t7)

@@ -21,7 +21,8 @@ rtv5 tv5 0 1k
 rtv6 tv6 0 1k
 rtv7 tv7 0 1k
 
-.tran 10n 33u
+* ready near 27 us, the supply current's two periods end near 30 us
+.tran 10n 30.2u
 .control
 save v(out) v(vcm) v(ready) v(en) v(phi1) v(phi2) i(vdd) v(tk) v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(t7)
 run

@@ -27,12 +27,12 @@ if {$index < 0} {
 }
 set lines [lreplace $lines $index $index $noisy]
 # only the held code after ready, then the input released for the gain: eight codes fewer,
-# so 33 us instead of 41, and the gain from the same released phase as in the calibration bench
+# so 32.1 us instead of 40.1, and the gain from the same released phase as in the calibration bench
 set changes {
     {.csparam sweep_low=-4} {.csparam sweep_low=0}
     {.csparam sweep_high=4} {.csparam sweep_high=0}
     {.csparam run_us=41} {.csparam run_us=33}
-    {.tran 10n 41u} {.tran 10n 33u}
+    {.tran 10n 40.1u} {.tran 10n 32.1u}
 }
 foreach {from to} $changes {
     set at [lsearch -exact $lines $from]

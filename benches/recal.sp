@@ -24,7 +24,8 @@ rtv5 tv5 0 1k
 rtv6 tv6 0 1k
 rtv7 tv7 0 1k
 
-.tran 10n 66u
+* the second ready near 62 us, its first amplify phase ends near 63 us
+.tran 10n 63.3u
 .control
 save v(out) v(vcm) v(vdd) v(ready) v(sat) v(phi2) v(xdut.cal) v(xdut.e1) v(xdut.e8) v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(t7)
 run

@@ -7,7 +7,7 @@ SIM_DIR := $(BUILD)/sim
 
 .PHONY: venv test-figures test-benches test-planted signoff-run
 
-test: test-rtl test-sizing test-figures test-benches test-planted signoff-run
+test: test-rtl test-sizing test-figures test-measures test-benches test-planted signoff-run
 
 # plotting only
 venv: $(VENV)/done
@@ -61,27 +61,35 @@ test-benches: rtl
 test-planted:
 	bash tests/planted.sh
 
-# The drawn blocks' configurations run beside the whole channel's, three corners each, so that
-# no core waits; their logs print when they end, and the whole channel's log follows to its
-# verdict, the last line. Any FAIL or ERROR stops make.
+# The model's parameters are built first, beside the drawn blocks' configurations (three corners
+# each), and the whole channel's run starts once they are there, since its rebuilt check compares
+# them with the committed ones. The blocks' logs print when they end, and the whole channel's log
+# follows to its verdict, the last line. Any FAIL or ERROR stops make.
 BLOCK_CONFIGS := $(foreach cell,$(LAYOUT_CELLS),signoff/$(cell).toml)
 SIGNOFF_LOGS := $(BUILD)/signoff-logs
 
-signoff-run: rtl generated extract test-rtl test-sizing test-figures test-benches test-planted
+signoff-run: rtl generated extract test-rtl test-sizing test-figures test-measures test-benches test-planted
 	@echo "Pending (signoff/pending):"
 	@cat signoff/pending
 	@echo
 	@rm -rf $(SIGNOFF_LOGS) && mkdir -p $(SIGNOFF_LOGS)
-	@signoff run $(SIGNOFF_CONFIG) -j $(JOBS) > $(SIGNOFF_LOGS)/channel.log 2>&1 & channel=$$!; \
+	@$(MAKE) --no-print-directory model-params > $(SIGNOFF_LOGS)/model-params.log 2>&1 & params=$$!; \
 	set --; \
 	for config in $(BLOCK_CONFIGS); do \
 	    signoff run $$config -j 3 > $(SIGNOFF_LOGS)/$$(basename $$config .toml).log 2>&1 & set -- "$$@" $$!; \
 	done; \
+	wait $$params; params_status=$$?; \
+	echo "make model-params"; cat $(SIGNOFF_LOGS)/model-params.log; \
+	channel=; \
+	if test $$params_status = 0; then \
+	    signoff run $(SIGNOFF_CONFIG) -j $(JOBS) > $(SIGNOFF_LOGS)/channel.log 2>&1 & channel=$$!; \
+	fi; \
 	failed=0; \
 	for config in $(BLOCK_CONFIGS); do \
 	    wait $$1 || failed=1; shift; \
 	    echo "signoff run $$config -j 3"; cat $(SIGNOFF_LOGS)/$$(basename $$config .toml).log; \
 	done; \
+	test -n "$$channel" || { echo "make model-params failed, so the whole channel was not run"; exit 1; }; \
 	echo "signoff run $(SIGNOFF_CONFIG) -j $(JOBS)"; \
 	tail --pid=$$channel -n +1 -f $(SIGNOFF_LOGS)/channel.log; \
 	wait $$channel; status=$$?; \
