@@ -3,7 +3,8 @@ Design notes
 
 Each entry is a failure met while building the channel, with its cause and the fix or its
 present state. The first group comes from the first cut, the second from closing the corners
-and mismatch and from drawing the core. Every figure is from the schematic. It comes from the bench named beside
+and mismatch and from drawing the core, the third from the model, the logic's flow and the
+measurement tests. Every figure is from the schematic. It comes from the bench named beside
 it, run with `signoff sim` at tt while designing, or from the CI sign-off run where a corner
 or mismatch samples are named.
 
@@ -406,3 +407,34 @@ With ideal 2 uA sources the same pair gave 0.75 C. The pair is now four units ag
 the same current, so the noise is unchanged, and the error is 0.64 C at tt, 0.55 C at ss_cold
 and 0.72 C at ff_hot (scratch copy of the pnp bench with twelve temperatures, `signoff sim`
 at each corner, schematic).
+
+Detailed routing of the logic stalled
+-------------------------------------
+The first OpenROAD run of the calibration logic spent 7 of its 9 minutes in detailed routing
+on two met3 spacing violations that it never cleared. With the default 1 um core margin a
+power via stack at the core's edge sat 0.1 um from the `swap` pin. A 4 um core margin
+(flow/config.mk) cleared them, and routing now converges in four iterations (`make flow`,
+about 3 minutes on two cores).
+
+Hold repair ran out of buffers
+------------------------------
+The flow stopped at clock tree synthesis with RSZ-0060 after inserting 142 hold buffers,
+because the 1 ns clock uncertainty applied to hold as well as setup. It now applies to setup
+only (flow/constraint.sdc), and the worst hold slack is 0.105 ns over the slow and fast
+corners (`signoff sim signoff/coetherm.toml flow`).
+
+The logic's slow corner is the cold one
+---------------------------------------
+At 1.6 V the kit's cells are slower cold than hot. On the routed logic ss_n40C_1v60 left
+8.3 ns of setup slack against 10.4 ns at ss_100C_1v60, so the flow's slow corner is the cold
+Liberty file.
+
+Measurement lines that failed on bad input
+------------------------------------------
+Feeding the shared measurement scripts (benches/measure/) synthetic waveforms showed three
+faults, none of which moved a figure of a working run. A `{vdd/2}` inside a `.control` meas
+line is a vector expression, so it reads the node v(vdd) and not the parameter, and the settle
+script now lists v(vdd) as an input. A ready that never rose left `tready` undefined, and the
+channel deck stopped on "no such vector" instead of printing its message, so `tready` is
+preset to 0. A reference that never started, or a flat trim sweep, divided by zero, so the band
+measures and the DNL loop now run only on a current above 1 uA or a step above zero.

@@ -17,7 +17,8 @@ the other two by reading the plan and the configuration.
    * - The 0.68 um pnp (nf 1.028, 219 ohm emitter resistance) puts dVBE 6 to 8% above
        kT/q ln 8, so the function rows fail at every corner.
      - critical
-     - Nine separate pnp_05v5_W3p40L3p40 devices, 1 + 8, at equal current.
+     - Separate pnp_05v5_W3p40L3p40 devices at equal current, first 1 + 8, now 4 + 32 to keep
+       the unit's current density low (design notes, high injection in the pnp pair).
      - Rows function_typ and function (channel.ptat_error_pct); pnp bench
        (dvbe_error_m40_pct, dvbe_error_27_pct, dvbe_error_125_pct).
    * - Standard pfet input pairs need a 1.64 V source at ss and -40 C, above a 1.62 V supply.
