@@ -1,11 +1,11 @@
-# Drawn blocks: Magic layouts into build/layout, pictures into doc
+# Drawn blocks: Magic layouts into build/layout, and their extraction
 
 LAYOUT_DIR := $(BUILD)/layout
 LAYOUT_CELLS := cap_array trim_dac ota
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= /opt/eda/bin/python3
 
-.PHONY: layout layout-png extract
+.PHONY: layout extract
 
 layout: $(foreach cell,$(LAYOUT_CELLS),$(LAYOUT_DIR)/$(cell).gds)
 
@@ -14,11 +14,6 @@ $(LAYOUT_DIR)/%.gds: layout/%.tcl
 	@rm -f $@
 	LAYOUT_DIR=$(LAYOUT_DIR) $(MAGIC) $< > $(LAYOUT_DIR)/$*.log 2>&1
 	@test -s $@ || { tail -n 20 $(LAYOUT_DIR)/$*.log; exit 1; }
-
-layout-png: $(foreach cell,$(LAYOUT_CELLS),doc/$(cell).png)
-
-doc/%.png: $(LAYOUT_DIR)/%.gds layout/draw_png.py
-	$(PYTHON_EXE) layout/draw_png.py $< $@
 
 # Magic's extraction, with fingers merged as the schematic draws them (signoff/coetherm.toml)
 MERGED := ota trim_dac

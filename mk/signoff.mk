@@ -35,11 +35,6 @@ sim: rtl venv
 	    $(SIM_DIR)/channel_tt.png "Coetherm whole channel, extracted core, tt"
 	@echo "plot: $(SIM_DIR)/channel_tt.png"
 
-# the README's plot, renewed from make sim
-.PHONY: doc-plot
-doc-plot: sim
-	cp $(SIM_DIR)/channel_tt.png doc/channel_tt.png
-
 # measurement code of the command benches
 test-figures:
 	tclsh tests/calibration.test

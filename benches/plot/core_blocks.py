@@ -6,7 +6,7 @@ import sys
 
 import klayout.lay as lay
 
-# the layers of layout/draw_png.py: wells, diffusion, poly, li and metals, MIM
+# wells, diffusion, poly, li and metals, MIM; the vias' cut arrays would only add noise
 SHOWN = {(64, 20), (65, 20), (66, 20), (67, 20), (68, 20), (69, 20), (70, 20), (71, 20), (89, 44)}
 PIXELS_PER_UM = 3
 
