@@ -13,6 +13,11 @@ help:
 	@echo "make layout       drawn blocks into build/layout"
 	@echo "make generated    netlists and fits typed out by scripts"
 	@echo "make crossings    short benches at the crossings of the ranges"
+	@echo "make model        the real-number model alone at each corner"
+	@echo "make model-params model parameters from block simulations (model-params-update commits them)"
+	@echo "make logic-bench  the calibration logic's testbench around the model"
+	@echo "make flow         OpenROAD flow of the calibration logic"
+	@echo "make plots        the datasheet's plots (model-plots for the model's two)"
 	@echo "make clean        remove build/"
 
 include $(wildcard mk/*.mk)

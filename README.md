@@ -5,12 +5,18 @@ transistors at 1:8 emitter area and equal current gives a delta-VBE, and a switc
 amplifier with a gain of 5 turns it into a PTAT voltage of vcm + 5 dVBE, about 269 mV above the
 0.45 V reference at 27 C, for the processor's ADC (2 pF). At every start-up, and again on a
 rising `recal`, a successive-approximation loop trims the amplifier's offset through an 8-bit
-current DAC in the OTA's folding nodes.
+current DAC in the OTA's folding nodes. The datasheet is doc/datasheet.rst.
+
+A real-number SystemVerilog model of the channel (model/coetherm.sv) runs the same calibration
+logic in Icarus in well under a second. It is meant for a user's system simulations and for
+records too long for transistors, such as the temperature error over -40 to 125 C. Its
+parameters come from block simulations at each corner, and the row model_agreement holds it
+to the transistor channel at every corner.
 
 ```
            +-------+          +------------+ e1  +---------------------------------+
  en ------>| bias  |--------->|  pnp pair  |---->| switches       Cs 1 pF          |
-           | beta  |          | Q1 + 8 x Q |---->| phi1: e1       Cf 0.2 pF        | out
+           | beta  |          | 4 Q + 32 Q |---->| phi1: e1       Cf 0.2 pF        | out
            | mult. |--+       +------------+ e8  | phi2: e8       OTA + trim DAC   |------> ADC, 2 pF
            +-------+  |                          +----------------^----------------+   |
                       |   phi1, phi2 --> phase drivers            | t0..t7             |
@@ -75,39 +81,43 @@ switched nodes (doc/design_notes.rst).
 Bench CPU times are in doc/bench_times.rst, the runs at the crossings of the ranges in
 doc/crossings.rst, and the design reviews in doc/design_review.rst.
 
-![out and ready of the whole channel at tt](doc/channel_tt.png)
+![PTAT output against temperature, model and transistor points](doc/model_ptat.png)
 
-The plot is the whole channel at tt from `make sim` (extracted core, other blocks from their
-schematics). The bias starts after `en` at 1 us, the two searches and the fine phase hold
-`out` near vcm with e1 on both phases, and after `ready` the output alternates between the
-reset level and vcm + 5 dVBE in every amplify phase.
+The plot is the model at tt against the whole channel on transistors at three temperatures
+(`make model-plots`). The datasheet has the temperature error, the offset over mismatch, the
+settling, the noise density and the drawn core.
 
 ## Blocks
 
 | Block | File | View judged |
 |---|---|---|
 | Bias, weak-inversion beta multiplier | circuit/bias.spice | schematic |
-| pnp pair | circuit/pnp_pair.spice | schematic |
+| pnp pair, 4 + 32 units | circuit/pnp_pair.spice | schematic |
 | OTA, PMOS-input folded cascode | circuit/ota.spice, layout/ota.tcl | extracted layout |
 | Trim DAC, 8-bit current steering | circuit/trim_dac.tcl (writes trim_dac.spice), layout/trim_dac.tcl | extracted layout |
 | Capacitor array, Cs and Cf | circuit/cap_array.spice, layout/cap_array.tcl | extracted layout |
 | Input and reset switches | circuit/switches.spice | schematic |
 | Phase drivers | circuit/phase_drivers.spice | schematic |
 | Preamp and StrongARM comparator | circuit/preamp.spice, circuit/comparator.spice | schematic |
-| Calibration logic | rtl/coetherm_cal.sv, circuit/cal_logic.spice | RTL in Icarus through d_cosim |
+| Calibration logic | rtl/coetherm_cal.sv, circuit/cal_logic.spice | RTL in Icarus through d_cosim; routed on sky130hd by flow/ |
+| Channel model | model/coetherm.sv, model/params/*.svh | real-number model in Icarus |
 
-![OTA layout](doc/ota.png) ![trim DAC layout](doc/trim_dac.png) ![capacitor array layout](doc/cap_array.png)
+![OTA, trim DAC and capacitor array layouts](doc/core.png)
 
 ## Use
 
 The project needs the `signoff` command (the sign-off tool), ngspice 45, Icarus Verilog,
-Magic, netgen, KLayout, Tcl, Python 3 and the sky130A kit under `$PDK_ROOT`. `make` drives
+Magic, netgen, KLayout, Yosys, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, Tcl,
+Python 3 and the sky130A kit under `$PDK_ROOT`. `make` drives
 everything, and bare `make` lists the targets:
 
 ```
 make sim     # whole channel at tt from one run: code, zero-input level, PTAT output, plot
 make test    # logic, sizing, figure and bench tests, deliberate test bugs, then signoff run
 ```
+
+`make model` runs the model alone at each corner and prints its output and temperature error
+from -40 to 125 C, with no transistor run.
 
 `make test` prints the list of open items (signoff/pending) and then runs `signoff run` on
 each configuration in signoff/, the drawn blocks' beside the whole channel's, and prints the
@@ -147,5 +157,7 @@ rounded mean of both codes over the fine phase is held. One verify cycle later `
 | sizing/ | Noise design script for the OTA's input pair and its EKV fit |
 | benches/ | ngspice decks, command benches (calibration, drift, decision noise, sizing) and the crossings configuration |
 | signoff/ | Sign-off configurations, locked limits and the pending list |
-| tests/ | Logic testbench, sizing and figure tests, their cases, and the deliberate test bugs |
-| doc/ | Design notes, design review, crossings, bench run times |
+| model/ | Real-number model, its parameter extraction and its bench |
+| flow/ | OpenROAD flow of the calibration logic on sky130hd |
+| tests/ | Logic testbenches, sizing, figure and measurement tests, their cases, the deliberate test bugs and the planted faults |
+| doc/ | Datasheet, design notes, design review, crossings, bench run times, plots |
