@@ -7,33 +7,9 @@ module coetherm_model_tb;
     localparam real PERIOD_NS = 1000.0;
     localparam real SETTLE_SAMPLE_NS = 300.0;
 
-    real        vdd = 1.8;
-    real        vss = 0.0;
-    real        vcm = 0.45;
-    real        temp_c = 27.0;
-    logic       en = 1'b0;
-    logic       recal = 1'b0;
-    logic       phi1 = 1'b0;
-    logic       phi2 = 1'b0;
-    logic       trim_force = 1'b0;
-    logic [7:0] trim_value = 8'd0;
-    real        out;
-    logic       ready, sat;
-    logic [7:0] trim;
+`include "channel_pins.svh"
 
     coetherm_model dut (.*);
-
-    // bench clock as the transistor benches give it, edges at their 50% points
-    initial begin
-        #11;
-        forever begin
-            phi1 = 1'b1;
-            #490 phi1 = 1'b0;
-            #10 phi2 = 1'b1;
-            #490 phi2 = 1'b0;
-            #10;
-        end
-    end
 
     // out - vcm, read after the model's own update at the same time step
     function automatic real level_mv();

@@ -2,6 +2,7 @@
 
 source [file join [file dirname [file dirname [file normalize [info script]]]] benches lib command_deck.tcl]
 source [file join [file dirname [file dirname [file normalize [info script]]]] benches lib number.tcl]
+source [file join [file dirname [file normalize [info script]]] figures.tcl]
 
 namespace eval model_params {
     variable here [file dirname [file normalize [info script]]]
@@ -67,19 +68,6 @@ proc model_params::tagged {text tag count} {
     return $found
 }
 
-# value of a "name = number" line, the last one printed
-proc model_params::printed {text name} {
-    set value {}
-    foreach line [split $text \n] {
-        if {[regexp "^\\s*$name\\s*=\\s*(\\S+)\\s*$" $line -> word]} {
-            set value $word
-        }
-    }
-    if {$value eq {}} {
-        return -code error "$name is missing"
-    }
-    return [figures::number $value $name]
-}
 
 # exactly one entry for each key, or an error that names the first one missing
 proc model_params::keyed {entries keys what} {
@@ -404,12 +392,12 @@ proc model_params::settling {path} {
 
 # thresholds of out against vcm in each swap state, and one decision's noise at the input
 proc model_params::comparator {text} {
-    dict create THRESHOLD_STRAIGHT [expr {1e-3 * [printed $text offset_mv]}] \
-        THRESHOLD_SWAPPED [expr {1e-3 * [printed $text offset_swap_mv]}]
+    dict create THRESHOLD_STRAIGHT [expr {1e-3 * [model_figures::printed $text offset_mv]}] \
+        THRESHOLD_SWAPPED [expr {1e-3 * [model_figures::printed $text offset_swap_mv]}]
 }
 
 proc model_params::decision {text} {
-    set noise [printed $text decision_uv]
+    set noise [model_figures::printed $text decision_uv]
     if {$noise <= 0} {
         return -code error "decision noise is not positive: $noise uV"
     }

@@ -12,7 +12,7 @@ proc model_run::compile {params vvp} {
     set sources [lmap name {model/coetherm_model_tb.sv model/coetherm.sv rtl/coetherm_cal.sv} {
         file join $root $name
     }]
-    if {[catch {exec iverilog -g2012 -DCOETHERM_PARAMS="[file normalize $params]" \
+    if {[catch {exec iverilog -g2012 -I [file join $root model] -DCOETHERM_PARAMS="[file normalize $params]" \
             -s coetherm_model_tb -o $vvp {*}$sources 2>@1} message]} {
         return -code error "iverilog failed: $message"
     }

@@ -7,33 +7,9 @@ module logic_bench;
     localparam real PERIOD_NS = 1000.0;
     localparam real READY_LIMIT_NS = 30_000.0;
 
-    real        vdd = 1.8;
-    real        vss = 0.0;
-    real        vcm = 0.45;
-    real        temp_c = 27.0;
-    logic       en = 1'b0;
-    logic       recal = 1'b0;
-    logic       phi1 = 1'b0;
-    logic       phi2 = 1'b0;
-    logic       trim_force = 1'b0;
-    logic [7:0] trim_value = 8'd0;
-    real        out;
-    logic       ready, sat;
-    logic [7:0] trim;
+`include "channel_pins.svh"
 
     coetherm_model model (.*);
-
-    // two phases, 490 ns each with 10 ns gaps
-    initial begin
-        #10;
-        forever begin
-            phi1 = 1'b1;
-            #490 phi1 = 1'b0;
-            #10 phi2 = 1'b1;
-            #490 phi2 = 1'b0;
-            #10;
-        end
-    end
 
     int failures = 0;
 

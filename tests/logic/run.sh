@@ -17,7 +17,7 @@ case $test in
     logic_bench)
         figure=failures
         sources=(rtl/coetherm_cal.sv model/coetherm.sv tests/logic/logic_bench.sv)
-        options=(-DCOETHERM_PARAMS=\"model/params/tt.svh\")
+        options=(-I model -DCOETHERM_PARAMS=\"model/params/tt.svh\")
         ;;
     *)
         echo "unknown test $test" >&2
