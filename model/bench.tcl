@@ -7,6 +7,10 @@ source [file join $root model figures.tcl]
 source [file join $root model simulate.tcl]
 
 set dir [command_deck::setup model]
+
+# transistors: the whole channel at the same corner, in its own folder while the rest runs
+set channel_run [command_deck::start model channel.sp {} [file join $dir channel]]
+
 set seeds {1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20}
 
 # parameters, by the same extraction as the model_params bench
@@ -34,8 +38,7 @@ if {[catch {
 command_deck::write_file [file join $dir model_channel.log] $model_channel
 command_deck::write_file [file join $dir model_sweep.log] $model_sweep
 
-# transistors: the whole channel at the same corner
-set channel [command_deck::run model channel.sp]
+set channel [command_deck::finish $channel_run]
 
 if {[catch {model_figures::all $model_channel $model_sweep $noisy $channel} figures]} {
     command_deck::fail model $figures

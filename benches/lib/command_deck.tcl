@@ -63,8 +63,18 @@ proc command_deck::kit_cells {bench dir} {
 
 # the bench's own lines, with the header and the blocks after the title; returns ngspice's log
 proc command_deck::run {bench deck_name {source_dir {}}} {
+    return [finish [start $bench $deck_name $source_dir]]
+}
+
+# The same, started in the background in its own folder (the run folder by default), so that a
+# bench can simulate something else meanwhile; finish waits for it and returns the log.
+proc command_deck::start {bench deck_name {source_dir {}} {dir {}}} {
     variable root
-    set dir [setup $bench]
+    set run_dir [setup $bench]
+    if {$dir eq {}} {
+        set dir $run_dir
+    }
+    file mkdir $dir
     set cells [kit_cells $bench $dir]
     if {$source_dir eq {}} {
         set source_dir [file join $root benches]
@@ -94,9 +104,17 @@ proc command_deck::run {bench deck_name {source_dir {}}} {
     set log [file join $dir run.log]
     set here [pwd]
     cd $dir
-    set failed [catch {exec ngspice -b $deck_name > $log 2>@1} message options]
+    set failed [catch {open "|ngspice -b $deck_name > $log 2>@1" w} channel]
     cd $here
     if {$failed} {
+        fail $bench "ngspice did not start: $channel"
+    }
+    return [list $bench $channel $log]
+}
+
+proc command_deck::finish {run} {
+    lassign $run bench channel log
+    if {[catch {close $channel} message options]} {
         set code [lindex [dict get $options -errorcode] end]
         fail $bench "ngspice failed ($code); see $log"
     }
