@@ -169,9 +169,8 @@ gates nothing.
 
 .. specification table: written by doc/datasheet_table.py
 
-From ``signoff run signoff/coetherm.toml`` on a clean clone of commit 2101c6f, whose circuits
-are those of commit a9a46fb. This is an earlier design than the one described here. Its pnp pair
-was one unit against eight, and the model, logic and flow rows were not built yet.
+From ``signoff run signoff/coetherm.toml`` in ``.ci/run`` on a clean clone of commit 604e58f
+(verdict SIGNOFF OPEN).
 
 .. list-table::
    :header-rows: 1
@@ -191,7 +190,7 @@ was one unit against eight, and the model, logic and flow rows were not built ye
    * - ``function_typ``
      - PTAT output against 5 kT/q ln 8 after calibration, typical
      - -3 to 3
-     - 0.68071
+     - 0.38929
      - not run
      - not run
      - %
@@ -202,9 +201,9 @@ was one unit against eight, and the model, logic and flow rows were not built ye
    * - ``function``
      - PTAT output against 5 kT/q ln 8 after calibration
      - -3 to 3
-     - 0.68071
-     - 0.54221
-     - 0.78977
+     - 0.38929
+     - 0.41464
+     - 0.20021
      - %
      - channel
      - extracted core
@@ -235,9 +234,9 @@ was one unit against eight, and the model, logic and flow rows were not built ye
    * - ``offset_trimmed``
      - Input-referred offset after calibration
      - at most 250
-     - 20.132 (worst of 10 samples)
-     - 19.991 (worst of 10 samples)
-     - 16.184 (worst of 10 samples)
+     - 32.707 (worst of 10 samples)
+     - 20.64 (worst of 10 samples)
+     - 18.931 (worst of 10 samples)
      - uV
      - calibration
      - extracted core
@@ -246,9 +245,9 @@ was one unit against eight, and the model, logic and flow rows were not built ye
    * - ``offset_trimmed_stretch``
      - Input-referred offset after calibration, stretch
      - at most 120 (stretch)
-     - 20.132 (worst of 10 samples)
-     - 19.991 (worst of 10 samples)
-     - 16.184 (worst of 10 samples)
+     - 32.707 (worst of 10 samples)
+     - 20.64 (worst of 10 samples)
+     - 18.931 (worst of 10 samples)
      - uV
      - calibration
      - extracted core
@@ -257,9 +256,9 @@ was one unit against eight, and the model, logic and flow rows were not built ye
    * - ``offset_untrimmed``
      - Input-referred offset before calibration, reported
      - reported
-     - 518.63 (worst of 10 samples)
-     - 562.06 (worst of 10 samples)
-     - 902.21 (worst of 10 samples)
+     - 708.48 (worst of 10 samples)
+     - 760.99 (worst of 10 samples)
+     - 1122.4 (worst of 10 samples)
      - uV
      - calibration
      - extracted core
@@ -268,9 +267,9 @@ was one unit against eight, and the model, logic and flow rows were not built ye
    * - ``calibration_code``
      - Calibration code against the code swept at zero input
      - at most 1
-     - 2.1638 (worst of 10 samples)
-     - 0.69404 (worst of 10 samples)
-     - 0.90229 (worst of 10 samples)
+     - 1.8391 (worst of 10 samples)
+     - 1.9228 (worst of 10 samples)
+     - 0.72055 (worst of 10 samples)
      - LSB
      - calibration
      - extracted core
@@ -301,9 +300,9 @@ was one unit against eight, and the model, logic and flow rows were not built ye
    * - ``stability``
      - Least phase margin of the OTA in each of its feedback configurations
      - at least 60
-     - 61.046
-     - 61.081
-     - 57.533
+     - 60.797
+     - 61.404
+     - 57.315
      - deg
      - loop
      - extracted core
@@ -312,7 +311,7 @@ was one unit against eight, and the model, logic and flow rows were not built ye
    * - ``noise``
      - Input-referred noise, 100 Hz to 10 MHz, amplify phase, schematic .noise estimate
      - at most 80
-     - 68.793 at 27 C, 76.677 at 125 C
+     - 68.709 at 27 C, 76.589 at 125 C
      - not run
      - not run
      - uV
@@ -345,9 +344,9 @@ was one unit against eight, and the model, logic and flow rows were not built ye
    * - ``psrr``
      - Supply rejection at 1 MHz, extracted
      - at least 40 (stretch)
-     - 1.4042
-     - 1.7138
-     - 1.0063
+     - 1.4007
+     - 1.7089
+     - 1.0026
      - dB
      - psrr
      - extracted core
@@ -367,25 +366,25 @@ was one unit against eight, and the model, logic and flow rows were not built ye
    * - ``temperature_error``
      - Temperature error from -40 to 125 C after a one-point trim at 27 C, model
      - at most 1.5
-     - not measured
-     - not measured
-     - not measured
+     - 0.13787
+     - 0.050455
+     - 0.15333
      - C
      - model
      - model, with parameters from the extracted core
-     - model, not built
-     - not measured
+     - after trim, calibrated at each temperature
+     - met
    * - ``model_agreement``
      - Model against transistors on the output
      - at most 1000
-     - not measured
-     - not measured
-     - not measured
+     - 288.05
+     - 180.9
+     - 449.12
      - uV
      - model
      - model against the extracted core
-     - model, not built
-     - not measured
+     - after trim
+     - met
    * - ``sizing_gm``
      - Sizing script's gm against ngspice
      - at most 20
@@ -411,64 +410,64 @@ was one unit against eight, and the model, logic and flow rows were not built ye
    * - ``logic_bench``
      - Self-checking bench of the calibration logic
      - at most 0
-     - not measured
+     - 0
      - not run
      - not run
      -
      - logic_bench
      - RTL in Icarus, inside the model
-     - logic, not built
-     - not measured
+     - no trim
+     - met
    * - ``logic_reset``
      - Outputs unknown after reset
      - at most 0
-     - not measured
+     - 0
      - not run
      - not run
      -
      - logic_reset
      - RTL in Icarus
-     - logic, not built
-     - not measured
+     - no trim
+     - met
    * - ``flow_setup``
      - Worst setup slack, slow and fast
      - at least 0
-     - not measured
+     - 9.316
      - not run
      - not run
      - ns
      - flow
      - routed logic, OpenROAD
-     - logic, not built
-     - not measured
+     - no trim
+     - met
    * - ``flow_hold``
      - Worst hold slack, slow and fast
      - at least 0
-     - not measured
+     - 0.105
      - not run
      - not run
      - ns
      - flow
      - routed logic, OpenROAD
-     - logic, not built
-     - not measured
+     - no trim
+     - met
    * - ``flow_routing``
      - Routing violations
      - at most 0
-     - not measured
+     - 0
      - not run
      - not run
      -
      - flow
      - routed logic, OpenROAD
-     - logic, not built
-     - not measured
+     - no trim
+     - met
    * - ``offset_held``
      - Input-referred offset of a code found at 27 C and 1.8 V, held at -40 and 125 C, 1.62 and 1.98 V
      - at most 250
-     - 270.89 (worst of 10 samples)
-     - 168.41 (worst of 10 samples)
-     - 577.3 (worst of 10 samples)
+     - 218.96 (worst of 10 samples)
+     - 147.56 (worst of 10 samples)
+     - 552 (worst of 10 samples)
      - uV
      - drift
      - extracted core, no logic
@@ -477,9 +476,9 @@ was one unit against eight, and the model, logic and flow rows were not built ye
    * - ``recal``
      - Input-referred offset after a recalibration at 1.98 V, first calibrated at 1.62 V
      - at most 250
-     - 0.28223
-     - 13.206
-     - 7.7675
+     - 18.466
+     - 13.185
+     - 7.9497
      - uV
      - recal
      - extracted core
@@ -488,7 +487,7 @@ was one unit against eight, and the model, logic and flow rows were not built ye
    * - ``decision_noise``
      - Offset held after a calibration with seeded decision noise, mean and 3 sigma over 20 seeds
      - -250 to 250
-     - 284.76 (mean + 3 sigma of 20 samples)
+     - -305.45 (mean - 3 sigma of 20 samples)
      - not run
      - not run
      - uV
@@ -499,9 +498,9 @@ was one unit against eight, and the model, logic and flow rows were not built ye
    * - ``decision_noise_sum``
      - Half a trim step plus 3 sigma of the decision noise left after calibration, from .noise
      - at most 250
-     - 242.33
-     - 205.9
-     - 283.59
+     - 240.82
+     - 207.38
+     - 281.44
      - uV
      - decision_sum
      - extracted core, calculated from .noise
@@ -546,8 +545,7 @@ was one unit against eight, and the model, logic and flow rows were not built ye
 The rows that are not met stand in signoff/pending, each with its reason, and
 doc/design_notes.rst records the attempts made on each. At the time of writing these are
 ``calibration_code``, ``stability``, ``offset_held``, ``decision_noise`` and
-``decision_noise_sum``, the stretch row ``psrr``, and the model, logic and flow rows, which the
-run above did not measure. Outside CI, settling and phase margin also miss at a few crossings
+``decision_noise_sum``, and the stretch row ``psrr``. Outside CI, settling and phase margin also miss at a few crossings
 of the ranges (doc/crossings.rst).
 
 Calibration
@@ -620,7 +618,9 @@ the held code no longer nulls them. Three figures describe this:
 - ``recal`` calibrates at 1.62 V, ramps the supply to 1.98 V and recalibrates there.
 - The model bench prints ``temp_error_frozen_c`` beside ``temperature_error``. It is the
   temperature error of a code found at 27 C and held from -40 to 125 C, noiseless and without
-  mismatch, and doc/model_temperature_error.png plots it.
+  mismatch, and doc/model_temperature_error.png plots it. In the CI run of commit 604e58f it
+  was 0.81 C at tt, 0.22 C at ss_cold and 2.37 C at ff_hot (model, after trim at 27 C), against
+  0.14, 0.05 and 0.15 C when the channel calibrates at each temperature.
 
 An input-referred offset reads as a temperature error of offset / (k/q ln 8), which is 1 C
 for every 179 uV. The specification's 250 uV thus corresponds to 1.4 C.
@@ -656,6 +656,15 @@ remove it, because it stays fixed until the next calibration. A reading taken af
 reading taken after another can differ by that spread even at the same temperature. Both
 rows stand on the pending list, so a system that needs the full 250 uV with margin should
 budget for this spread.
+
+The model bench shows what the spread means for a temperature reading. With the model's
+decision noise on (94 to 128 uV rms a decision, from .noise at each corner), the reading's
+error after the one-point trim at 27 C, calibrated at each start-up and with the trim point's
+own start-up noisy too, reaches 1.72 C at tt, 1.66 C at ss_cold and 2.06 C at ff_hot as
+|mean| + 3 sigma over 20 seeds (``temp_noise_3sigma_c``, CI run of commit 604e58f, model).
+The row ``temperature_error`` is the noiseless figure, as every transistor bench is
+noiseless, so a single start-up can read more than 1.5 C off until the decision noise is
+brought down.
 
 Noise
 -----
@@ -776,8 +785,8 @@ Each plot below names its run in its title.
 .. figure:: offset.png
 
    Input-referred offset before calibration (code 128) and after it, calibration bench with
-   the extracted core at the three corners, two mismatch samples each
-   (``signoff sim calibration --samples 2``, ``make offset-plot`` with that run's values).
+   the extracted core at the three corners, ten mismatch samples each, from the CI run of
+   commit 604e58f (``make offset-plot`` with that run's spec/values.csv).
 
 .. figure:: settling.png
 

@@ -438,3 +438,37 @@ script now lists v(vdd) as an input. A ready that never rose left `tready` undef
 channel deck stopped on "no such vector" instead of printing its message, so `tready` is
 preset to 0. A reference that never started, or a flat trim sweep, divided by zero, so the band
 measures and the DNL loop now run only on a current above 1 uA or a step above zero.
+
+Feedback capacitance seen by the loop
+-------------------------------------
+With Cs and Cf taken from the capacitor array alone, the model read the PTAT output 0.53 mV
+above the transistors at tt and 1.15 mV above at ff_hot. The OTA's folding node follows out,
+and the input pair's drain capacitance and the wiring carry that onto the summing node, which
+adds about 0.56 fF (0.26%) to Cf. The extraction now measures this coupling (x held, out
+driven at 1 MHz) and the model adds it to Cf. The PTAT level then differs by -152, -54 and
++21 uV at tt, ss_cold and ff_hot (model bench, CI run of 604e58f).
+
+Overshoot of the amplify phase at ff_hot
+----------------------------------------
+At ff_hot the amplify phase overshoots by 2.2 mV near 200 ns (extracted core), which a model
+of slewing and one time constant cannot follow. The model's settling sample is taken 300 ns
+into the phase, where the ringing is down to 0.45 mV. It then differs from the transistors by
+449 uV at ff_hot, the largest of the three compared levels.
+
+Integer division in the model's extraction
+------------------------------------------
+The OTA gain's interpolation divided two integers in Tcl when the sweep printed whole
+millivolts. Its known-answer test in tests/model.test caught it, and the division is now in
+floating point.
+
+Calibration code with the new pnp pair
+--------------------------------------
+The CI run of 604e58f, the first with the 4 + 32 pnp pair, has 7 of 30 samples over 1 LSB
+(1.84 LSB at tt, 6 of 10 samples, and 1.92 at ss_cold), where the last run had 1 of 30. The
+zero-input path is the same, since both phases sample e1 during calibration and in the forced
+sweep, but the samples are new draws: the untrimmed offset of tt sample 1 moved from 182 to
+351 uV, although it does not depend on the pair, so we take it that the pair's 36 instances
+shifted the other devices' mismatch draws.
+The held code is the fine phase's mean rounded half up, so when both swap states end
+alternating between k and k + 1 the code is k + 1 and quantization alone can leave up to
+1 LSB. The nominal tt run reads 0.81 LSB (code 123 against 122.19). The row stays open.
