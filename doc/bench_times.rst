@@ -2,7 +2,7 @@ Bench run times
 ===============
 
 Time of each bench's run at tt (the first mismatch sample where the row has samples) in the
-CI sign-off run of `.ci/run` on a clean clone of commit a9a46fb, read from the first and last
+CI sign-off run of `.ci/run` on a clean clone of commit 604e58f, read from the first and last
 files of its run folder. Eight runs share the 8 cores there, with the drawn blocks' own runs
 beside them for the first minutes, so each figure is close to the run's CPU time. The OTA,
 the trim DAC and the capacitor array are extracted layouts, with the OTA's fingers and the
@@ -17,45 +17,57 @@ deck integrates with Gear.
      - Runs in CI
      - What it simulates
    * - calibration
-     - 265
+     - 145
      - 30
-     - whole channel, 41 us transient, calibration and nine forced codes
+     - whole channel, 40.1 us transient, calibration and nine forced codes
    * - recal
-     - 316
+     - 224
      - 3
-     - whole channel, 66 us transient, supply step and a second calibration
+     - whole channel, 63.3 us transient, supply step and a second calibration
+   * - model
+     - 201
+     - 3
+     - block runs for the model's parameters, the model in Icarus, and the whole channel (30.2 us) in the background
+   * - flow
+     - 186
+     - 1
+     - OpenROAD flow of the calibration logic on two cores, slow and fast corners
    * - decision_noise
-     - 167
+     - 142
      - 20
-     - decision_sum's .noise, then the calibration deck with seeded noise on vcm, 33 us
+     - decision_sum's .noise, then the calibration deck with seeded noise on vcm, 32.1 us
    * - channel
-     - 183
+     - 107
      - 3
-     - whole channel, 33 us transient with the logic in Icarus
+     - whole channel, 30.2 us transient with the logic in Icarus
    * - drift
-     - 31
+     - 35
      - 30
      - amplifier at zero input, 3 us transients: trim search, gain and four ends
    * - trim
-     - 24
+     - 25
      - 3
      - DAC, DC sweep of all 256 codes and codes 0, 128 and 255 at -40 and 125 C
    * - phase_drivers
-     - 26
+     - 22
      - 3
      - phase drivers alone, clock edges
    * - gain
-     - 18
+     - 16
      - 3
      - amplifier, two input levels, 12 us transient
    * - settle
-     - 14
+     - 12
      - 3
      - amplifier, 100 mV step
    * - loop
-     - 9
+     - 10
      - 3
      - OTA loop gain in phi1 and phi2 at codes 0, 128 and 255
+   * - logic_bench
+     - 7
+     - 1
+     - the calibration logic inside the model, in Icarus
    * - bias_start
      - 3
      - 3
@@ -72,13 +84,21 @@ deck integrates with Gear.
      - 1
      - 2
      - .noise at 27 and 125 C
+   * - logic_reset
+     - 0
+     - 1
+     - the logic's reset test in Icarus, under a second
 
 The calibration, decision_noise and drift runs make up most of the sign-off's CPU time: about
-96, 57 and 18 CPU minutes of its 3.3 or so CPU hours (recal 15, channel 9).
+75, 46 and 17 CPU minutes of its 2.9 or so CPU hours (recal 11, model 10, channel 5). The
+planted faults rerun their rows on patched copies after the specification check, two
+runs at a time each. Of these, the pnp fault reruns the model bench at all three corners,
+and the faults check took 396 s. The model bench now runs its transistor channel beside the
+parameter extraction, which took a run at tt from 201 to 111 s of wall time with the same
+figures (`signoff sim signoff/coetherm.toml model --corner tt`, alone on the machine).
+`make model-params` runs the model_params bench at the three corners beside the drawn blocks'
+configurations, before the whole channel's run starts.
 
-That CI run took 26.8 minutes on 8 cores, within the 30 minutes that CI aims at (26.7 on
-commit 440a1ec). The next run, on commit 2101c6f, which changes only docs and the pending
-list, took 29.9 minutes on the same machine: the margin under 30 minutes is small. The run on commit baf33ea, with the same benches but the binary drift
-search, the full decision-noise deck and the drawn blocks judged on Magic's unmerged
-netlists, took 32.5 minutes, and the one before the trim DAC's bits were merged (commit
-1632eca) 47 minutes.
+That CI run took 31.2 minutes on 8 cores (1869 s): about 2.4 minutes of builds, tests and the model's parameters, 22
+minutes of the specification check and 6.6 minutes of faults. The run before it, on commit
+a9a46fb without the model, the logic's benches, the flow and the faults, took 26.8 minutes.
