@@ -93,9 +93,11 @@ The calibration, decision_noise and drift runs make up most of the sign-off's CP
 75, 46 and 17 CPU minutes of its 2.9 or so CPU hours (recal 11, model 10, channel 5). The
 planted faults rerun their rows on patched copies after the specification check, two
 runs at a time each. Of these, the pnp fault reruns the model bench at all three corners,
-and the faults check took 396 s. The model bench now runs its transistor channel beside the
-parameter extraction, which took a run at tt from 201 to 111 s of wall time with the same
-figures (`signoff sim signoff/coetherm.toml model --corner tt`, alone on the machine).
+and the faults check took 396 s. Since that run the model bench runs its transistor channel
+beside the parameter extraction: a run at tt alone on the machine then took 111 s of wall
+time and 186 s of CPU with the same figures (`signoff sim signoff/coetherm.toml model
+--corner tt`), where the CI run, with the channel after the extraction on a shared machine,
+took 201 s.
 `make model-params` runs the model_params bench at the three corners beside the drawn blocks'
 configurations, before the whole channel's run starts.
 
