@@ -43,6 +43,6 @@ core-plot: venv
 	@for cell in $(LAYOUT_CELLS); do \
 	    test -s $(LAYOUT_DIR)/$$cell.gds || { echo "$(LAYOUT_DIR)/$$cell.gds is missing: run make layout"; exit 1; }; \
 	done
-	$(PYTHON_EXE) benches/plot/core_blocks.py $(PLOT_DIR)/core $(foreach cell,$(LAYOUT_CELLS),$(LAYOUT_DIR)/$(cell).gds)
+	$(PLOT_PYTHON) benches/plot/core_blocks.py $(PLOT_DIR)/core $(foreach cell,$(LAYOUT_CELLS),$(LAYOUT_DIR)/$(cell).gds)
 	$(PLOT_PYTHON) benches/plot/core.py $(PLOT_DIR)/core/blocks.json doc/core.png \
 	    "Drawn core, no corner: OTA, trim DAC and capacitor array from make layout in $(LAYOUT_DIR)"

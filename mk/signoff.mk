@@ -9,12 +9,12 @@ SIM_DIR := $(BUILD)/sim
 
 test: test-rtl test-sizing test-figures test-measures test-benches test-planted signoff-run
 
-# plotting only
+# plotting and the layout picture only
 venv: $(VENV)/done
 
 $(VENV)/done:
 	python3 -m venv $(VENV)
-	$(VENV)/bin/pip install --no-cache-dir --quiet matplotlib
+	$(VENV)/bin/pip install --no-cache-dir --quiet matplotlib klayout
 	touch $@
 
 # whole channel at tt: every figure from the one channel run, and a plot
