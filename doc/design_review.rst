@@ -249,3 +249,31 @@ operation, at the limits and at mode changes.
      - The pair's n-well on an RC-filtered vdd was tried and reached 29.9 dB, with the filter
        no longer the limiting path. It is not built; see the design notes.
      - Stretch row psrr.
+
+Checks made while building the model
+------------------------------------
+
+Before the model's temperature error was judged, the pnp bench's dVBE from -40 to 125 C in
+15 C steps was turned into a temperature after a one-point trim at 27 C, with the pair and
+its bias alone (a scratch copy of the bench, `signoff sim` at each corner, schematic). The
+change that followed was checked by the same runs, and the whole CI run of commit 604e58f
+covers it. No independent reading of it was made.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 26 9 30 27
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - M1
+     - The gm-constant bias runs the emitter sources at 5.1 uA, and with one unit against
+       eight high injection bends dVBE upward with temperature: 1.52 C at tt, 1.43 C at
+       ss_cold and 1.57 C at ff_hot at 125 C after the one-point trim, from the pair alone.
+     - critical
+     - Four units against 32 at the same current, so the noise is unchanged: 0.64, 0.55 and
+       0.72 C from the pair alone.
+     - Row temperature_error (model bench, with dVBE from pnp runs at twelve temperatures),
+       the planted fault emitter_source_width, and rows function and noise.
