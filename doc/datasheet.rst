@@ -725,7 +725,8 @@ Design review
 The plan was reviewed before design work, the first-cut channel was reviewed by running its
 benches, and the revised plan was read again (doc/design_review.rst). Together they found 28
 faults, 12 in the plan, 11 in the first cut (R1 to R11) and 5 in the revised plan (P1 to
-P5). One fault, the reset-switch leakage, was not adopted, because its estimate assumed a
+P5). A 29th (M1, the pnp pair's high injection) was found while building the model and is
+closed by the 4 + 32 pair and the row ``temperature_error``. One fault, the reset-switch leakage, was not adopted, because its estimate assumed a
 gate voltage that the switch never sees. The faults that remain open are the drift of a
 frozen code, the decision noise and the supply coupling of the stretch row.
 
