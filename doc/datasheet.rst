@@ -169,7 +169,7 @@ gates nothing.
 
 .. specification table: written by doc/datasheet_table.py
 
-From ``signoff run signoff/coetherm.toml`` in ``.ci/run`` on a clean clone of commit 604e58f
+From ``signoff run signoff/coetherm.toml`` in ``.ci/run`` on a clean clone of commit a7224ba
 (verdict SIGNOFF OPEN).
 
 .. list-table::
@@ -462,16 +462,16 @@ From ``signoff run signoff/coetherm.toml`` in ``.ci/run`` on a clean clone of co
      - routed logic, OpenROAD
      - no trim
      - met
-   * - ``offset_held``
-     - Input-referred offset of a code found at 27 C and 1.8 V, held at -40 and 125 C, 1.62 and 1.98 V
-     - at most 250
-     - 218.96 (worst of 10 samples)
-     - 147.56 (worst of 10 samples)
-     - 552 (worst of 10 samples)
+   * - ``decision_noise``
+     - Offset held after a calibration with seeded decision noise, mean and 3 sigma over 20 seeds
+     - -250 to 250
+     - -305.45 (mean - 3 sigma of 20 samples)
+     - not run
+     - not run
      - uV
-     - drift
-     - extracted core, no logic
-     - after trim, code held from 27 C and 1.8 V
+     - decision_noise
+     - extracted core, seeded noise
+     - after trim, with decision noise
      - missed
    * - ``recal``
      - Input-referred offset after a recalibration at 1.98 V, first calibrated at 1.62 V
@@ -484,16 +484,16 @@ From ``signoff run signoff/coetherm.toml`` in ``.ci/run`` on a clean clone of co
      - extracted core
      - after a second trim at 1.98 V
      - met
-   * - ``decision_noise``
-     - Offset held after a calibration with seeded decision noise, mean and 3 sigma over 20 seeds
-     - -250 to 250
-     - -305.45 (mean - 3 sigma of 20 samples)
-     - not run
-     - not run
+   * - ``offset_held``
+     - Input-referred offset of a code found at 27 C and 1.8 V, held at -40 and 125 C, 1.62 and 1.98 V
+     - at most 250
+     - 218.96 (worst of 10 samples)
+     - 147.56 (worst of 10 samples)
+     - 552 (worst of 10 samples)
      - uV
-     - decision_noise
-     - extracted core, seeded noise
-     - after trim, with decision noise
+     - drift
+     - extracted core, no logic
+     - after trim, code held from 27 C and 1.8 V
      - missed
    * - ``decision_noise_sum``
      - Half a trim step plus 3 sigma of the decision noise left after calibration, from .noise
@@ -618,7 +618,7 @@ the held code no longer nulls them. Three figures describe this:
 - ``recal`` calibrates at 1.62 V, ramps the supply to 1.98 V and recalibrates there.
 - The model bench prints ``temp_error_frozen_c`` beside ``temperature_error``. It is the
   temperature error of a code found at 27 C and held from -40 to 125 C, noiseless and without
-  mismatch, and doc/model_temperature_error.png plots it. In the CI run of commit 604e58f it
+  mismatch, and doc/model_temperature_error.png plots it. In the CI run of commit a7224ba it
   was 0.81 C at tt, 0.22 C at ss_cold and 2.37 C at ff_hot (model, after trim at 27 C), against
   0.14, 0.05 and 0.15 C when the channel calibrates at each temperature.
 
@@ -661,7 +661,7 @@ The model bench shows what the spread means for a temperature reading. With the 
 decision noise on (94 to 128 uV rms a decision, from .noise at each corner), the reading's
 error after the one-point trim at 27 C, calibrated at each start-up and with the trim point's
 own start-up noisy too, reaches 1.72 C at tt, 1.66 C at ss_cold and 2.06 C at ff_hot as
-|mean| + 3 sigma over 20 seeds (``temp_noise_3sigma_c``, CI run of commit 604e58f, model).
+|mean| + 3 sigma over 20 seeds (``temp_noise_3sigma_c``, CI run of commit a7224ba, model).
 The row ``temperature_error`` is the noiseless figure, as every transistor bench is
 noiseless, so a single start-up can read more than 1.5 C off until the decision noise is
 brought down.
@@ -787,7 +787,7 @@ Each plot below names its run in its title.
 
    Input-referred offset before calibration (code 128) and after it, calibration bench with
    the extracted core at the three corners, ten mismatch samples each, from the CI run of
-   commit 604e58f (``make offset-plot`` with that run's spec/values.csv).
+   commit a7224ba (``make offset-plot`` with that run's spec/values.csv).
 
 .. figure:: settling.png
 

@@ -31,7 +31,7 @@ to the transistor channel at every corner.
 
 <!-- results: written by doc/results_table.py -->
 
-From `.ci/run` on a clean clone of commit 604e58f (`signoff run signoff/coetherm.toml`, verdict SIGNOFF OPEN). The OTA, trim DAC and capacitor array are simulated from their extracted layouts, the other blocks from their schematics; signoff's status column says "on the schematic" whenever any block of a run is a schematic. The model rows compare the real-number model with that channel.
+From `.ci/run` on a clean clone of commit a7224ba (`signoff run signoff/coetherm.toml`, verdict SIGNOFF OPEN). The OTA, trim DAC and capacitor array are simulated from their extracted layouts, the other blocks from their schematics; signoff's status column says "on the schematic" whenever any block of a run is a schematic. The model rows compare the real-number model with that channel.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Trim |
 |---|---|---|---|---|---|---|---|---|
@@ -60,9 +60,9 @@ From `.ci/run` on a clean clone of commit 604e58f (`signoff run signoff/coetherm
 | Worst setup slack, slow and fast | at least 0 | 9.316 | ns | tt | 9.316 | 9.316 | met | no trim |
 | Worst hold slack, slow and fast | at least 0 | 0.105 | ns | tt | 0.105 | 0.105 | met | no trim |
 | Routing violations | at most 0 | 0 |  | tt | 0 | 0 | met | no trim |
-| Input-referred offset of a code found at 27 C and 1.8 V, held at -40 and 125 C, 1.62 and 1.98 V | at most 250 | 552 | uV | ff_hot sample 2 | 45.571 | 552 | missed on the schematic | after trim, code held from 27 C and 1.8 V |
-| Input-referred offset after a recalibration at 1.98 V, first calibrated at 1.62 V | at most 250 | 18.466 | uV | tt | 7.9497 | 18.466 | met on the schematic | after a second trim at 1.98 V |
 | Offset held after a calibration with seeded decision noise, mean and 3 sigma over 20 seeds | at least -250, at most 250 | -305.45 | uV | tt, 3sigma of 20 samples | -305.45 | 246.11 | missed on the schematic | after trim, with decision noise |
+| Input-referred offset after a recalibration at 1.98 V, first calibrated at 1.62 V | at most 250 | 18.466 | uV | tt | 7.9497 | 18.466 | met on the schematic | after a second trim at 1.98 V |
+| Input-referred offset of a code found at 27 C and 1.8 V, held at -40 and 125 C, 1.62 and 1.98 V | at most 250 | 552 | uV | ff_hot sample 2 | 45.571 | 552 | missed on the schematic | after trim, code held from 27 C and 1.8 V |
 | Half a trim step plus 3 sigma of the decision noise left after calibration, from .noise | at most 250 | 281.44 | uV | ff_hot | 207.38 | 281.44 | missed on the schematic | calculated from .noise |
 | Comparator strobe to the next switch edge (e8 opening, e1 opening in calibration, reset closing) | at least 5 | 6.554 | ns | ff_hot | 6.554 | 9.489 | met on the schematic | no trim |
 | Gap between the e1 and e8 switches, both ways | at least 1 | 4.637 | ns | ss_cold | 4.637 | 6.039 | met on the schematic | no trim |
