@@ -12,14 +12,21 @@ unit sources) become one instance with m and the kit's mult set to their count, 
 keeping its own width, since the kit shifts a device's corner threshold by its total width and
 divides its mismatch by sqrt(l w mult); their junction areas are the group's mean. Every
 capacitor is kept.
+
+A finger's drain area and perimeter always go on its drain's net, also where it is drawn the
+other way round from its group. ext2spice gives a transistor whose drain and source are one net
+(a dummy or a MOS capacitor) the share of one side only as ad, and as the node's whole diffusion
+or nothing. Such transistors instead share what the node's other transistors leave of that
+whole, in proportion to the side that each was given.
 """
 
 import re
 import sys
 from collections import OrderedDict
 
-DEVICE = re.compile(r"^[xX]\S*\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(sky130_fd_pr__[np]fet_\S+)\s+(.*)$")
+DEVICE = re.compile(r"^[xX]\S*\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(sky130_fd_pr__([np])fet_\S+)\s+(.*)$")
 
+JUNCTIONS = ("ad", "as", "pd", "ps")
 
 SCALE = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
 
@@ -36,8 +43,12 @@ def parameters(text):
 
 
 def joined_lines(path):
+    try:
+        text = open(path).read()
+    except OSError as error:
+        sys.exit(f"merge_fingers: {error}")
     lines = []
-    for line in open(path).read().splitlines():
+    for line in text.splitlines():
         if line.startswith("+") and lines:
             lines[-1] += " " + line[1:]
         else:
@@ -54,7 +65,10 @@ def schematic_kinds(schematic):
         match = DEVICE.match(line.strip())
         if not match:
             continue
-        values = parameters(match.group(6))
+        values = parameters(match.group(7))
+        for name in ("w", "l"):
+            if name not in values:
+                sys.exit(f"merge_fingers: schematic device without {name}: {line}")
         fingers = int(round(values.get("nf", 1)))
         if int(round(values.get("m", 1))) > 1:
             if fingers != 1:
@@ -65,54 +79,109 @@ def schematic_kinds(schematic):
     return fingered, multiplied
 
 
+def extracted_devices(extracted):
+    """The extracted netlist as ("line", text) and ("device", (drain, gate, source, bulk, model,
+    diffusion, values)) in its own order."""
+    items = []
+    for line in joined_lines(extracted):
+        match = DEVICE.match(line.strip())
+        if not match:
+            items.append(("line", line))
+            continue
+        drain, gate, source, bulk, model, diffusion, rest = match.groups()
+        values = parameters(rest)
+        for name in ("w", "l") + JUNCTIONS:
+            if name not in values:
+                sys.exit(f"merge_fingers: device without {name}: {line}")
+        if int(round(values.get("nf", 1))) != 1 or int(round(values.get("m", 1))) != 1:
+            sys.exit(f"merge_fingers: an extracted device with nf or m is not handled: {line}")
+        items.append(("device", (drain, gate, source, bulk, model, diffusion, values)))
+    return items
+
+
+def share_shorted(devices):
+    """Sets ad, as, pd and ps of every transistor whose drain and source are one net to its part
+    of what the other transistors leave of the node's whole diffusion, n+ and p+ apart."""
+    ordinary = {}
+    shorted = OrderedDict()
+    for drain, gate, source, bulk, model, diffusion, values in devices:
+        if drain == source:
+            shorted.setdefault((drain, diffusion), []).append(values)
+            continue
+        for net, area, perimeter in ((drain, "ad", "pd"), (source, "as", "ps")):
+            total = ordinary.setdefault((net, diffusion), [0.0, 0.0])
+            total[0] += values[area]
+            total[1] += values[perimeter]
+
+    for (net, diffusion), group in shorted.items():
+        # ext2spice puts the whole node on the first of them it visits and 0 on the others
+        whole = (max(values["as"] for values in group), max(values["ps"] for values in group))
+        if whole[0] <= 0 or whole[1] <= 0:
+            sys.exit(f"merge_fingers: no transistor with drain and source on {net} carries "
+                     f"the node's {diffusion}+ diffusion")
+        taken = ordinary.get((net, diffusion), [0.0, 0.0])
+        left = []
+        for node, used, name in zip(whole, taken, ("area", "perimeter")):
+            if node - used <= 1e-4 * node:
+                sys.exit(f"merge_fingers: {net}'s transistors take {used:.6g} of its {node:.6g} "
+                         f"{diffusion}+ diffusion {name}, which leaves none to its shorted ones")
+            left.append(node - used)
+        sides = (sum(values["ad"] for values in group), sum(values["pd"] for values in group))
+        if min(sides) <= 0:
+            sys.exit(f"merge_fingers: the transistors with drain and source on {net} have no ad or pd")
+        for values in group:
+            area, perimeter = (left[0] * values["ad"] / sides[0] / 2.0, left[1] * values["pd"] / sides[1] / 2.0)
+            values["ad"] = values["as"] = area
+            values["pd"] = values["ps"] = perimeter
+
+
+def add_junctions(total, group_drain, drain, values):
+    """Adds one finger's junctions to its group's, swapped for a finger whose drain is the
+    group's source."""
+    if drain == group_drain:
+        pairs = (("ad", "ad"), ("as", "as"), ("pd", "pd"), ("ps", "ps"))
+    else:
+        pairs = (("ad", "as"), ("as", "ad"), ("pd", "ps"), ("ps", "pd"))
+    for into, name in pairs:
+        total[into] += values[name]
+
+
 def main():
     if len(sys.argv) != 4:
         sys.exit(__doc__)
     schematic, extracted, output = sys.argv[1:]
     kinds, copies = schematic_kinds(schematic)
+    items = extracted_devices(extracted)
+    devices = [item for what, item in items if what == "device"]
+    if not devices:
+        sys.exit(f"merge_fingers: no transistors in {extracted}")
+    share_shorted(devices)
 
     groups = OrderedDict()
     kept = []
-    devices = 0
-    for line in joined_lines(extracted):
-        match = DEVICE.match(line.strip())
-        if not match:
-            kept.append(("line", line))
+    for what, item in items:
+        if what == "line":
+            kept.append(("line", item))
             continue
-        devices += 1
-        drain, gate, source, bulk, model, rest = match.groups()
-        values = parameters(rest)
-        for name in ("w", "l"):
-            if name not in values:
-                sys.exit(f"merge_fingers: device without {name}: {line}")
+        drain, gate, source, bulk, model, diffusion, values = item
         kind = (model, round(values["l"], 4), round(values["w"], 4))
-        if kind in copies and int(round(values.get("nf", 1))) == 1:
-            key = ("copies", tuple(sorted((drain, source))), gate, bulk) + kind
-            if key not in groups:
-                start = {name: 0.0 for name in ("ad", "as", "pd", "ps") if name in values}
-                groups[key] = [drain, gate, source, bulk, model, dict(values, m=0.0, **start)]
-                kept.append(("copies", key))
-            total = groups[key][5]
-            total["m"] += 1
-            for name in ("ad", "as", "pd", "ps"):
-                if name in total:
-                    total[name] += values.get(name, 0.0)
-            continue
-        if kind not in kinds:
-            kept.append(("device", (drain, gate, source, bulk, model, values)))
-            continue
         ends = tuple(sorted((drain, source)))
-        key = (ends, gate, bulk) + kind
+        if kind in copies:
+            key = ("copies", ends, gate, bulk) + kind
+            count_name = "m"
+        elif kind in kinds:
+            key = ("group", ends, gate, bulk) + kind
+            count_name = "nf"
+        else:
+            kept.append(("device", item))
+            continue
         if key not in groups:
-            groups[key] = [drain, gate, source, bulk, model, dict(values, nf=0.0)]
-            kept.append(("group", key))
+            start = dict(values, **{name: 0.0 for name in JUNCTIONS + (count_name,)})
+            groups[key] = [drain, gate, source, bulk, model, start]
+            kept.append((key[0], key))
         total = groups[key][5]
-        total["nf"] += 1
-        for name in ("ad", "as", "pd", "ps"):
-            total[name] = total.get(name, 0.0) + values.get(name, 0.0)
-
-    if devices == 0:
-        sys.exit(f"merge_fingers: no transistors in {extracted}")
+        total[count_name] += 1
+        add_junctions(total, groups[key][0], drain, values)
 
     out = [f"* Generated by layout/merge_fingers.py from {extracted}: fingers merged as the schematic draws them"]
     count = 0
@@ -124,8 +193,7 @@ def main():
             drain, gate, source, bulk, model, values = groups[item]
             number_of = int(values["m"])
             count += 1
-            sizes = " ".join(f"{name}={values[name] / number_of:.6g}" for name in ("ad", "as", "pd", "ps")
-                             if name in values)
+            sizes = " ".join(f"{name}={values[name] / number_of:.6g}" for name in JUNCTIONS)
             out.append(f"XM{count} {drain} {gate} {source} {bulk} {model} w={values['w']:.6g} l={values['l']:.6g} "
                        f"nf=1 {sizes} mult={number_of} m={number_of}")
             continue
@@ -134,15 +202,15 @@ def main():
             fingers = int(values["nf"])
             width = values["w"] * fingers
         else:
-            drain, gate, source, bulk, model, values = item
-            fingers = int(round(values.get("nf", 1)))
+            drain, gate, source, bulk, model, diffusion, values = item
+            fingers = 1
             width = values["w"]
         count += 1
-        sizes = " ".join(f"{name}={values[name]:.6g}" for name in ("ad", "as", "pd", "ps") if name in values)
+        sizes = " ".join(f"{name}={values[name]:.6g}" for name in JUNCTIONS)
         out.append(f"XM{count} {drain} {gate} {source} {bulk} {model} w={width:.6g} l={values['l']:.6g} nf={fingers} {sizes}")
     with open(output, "w") as handle:
         handle.write("\n".join(out) + "\n")
-    print(f"merge_fingers: {extracted}: {devices} transistors into {count}")
+    print(f"merge_fingers: {extracted}: {len(devices)} transistors into {count}")
 
 
 if __name__ == "__main__":

@@ -5,7 +5,7 @@ LAYOUT_CELLS := cap_array trim_dac ota
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= /opt/eda/bin/python3
 
-.PHONY: layout extract
+.PHONY: layout extract test-merge
 
 layout: $(foreach cell,$(LAYOUT_CELLS),$(LAYOUT_DIR)/$(cell).gds)
 
@@ -33,3 +33,7 @@ extract: layout
 	    python3 layout/merge_fingers.py circuit/$$cell.spice $(BUILD)/extracted/$$cell.spice \
 	        $(BUILD)/extracted/$$cell.merged.spice || exit 1; \
 	done
+
+# junction areas of the merge against a hand-drawn case
+test-merge:
+	python3 tests/merge/merge_test.py

@@ -7,7 +7,7 @@ SIM_DIR := $(BUILD)/sim
 
 .PHONY: venv test-figures test-benches test-planted signoff-run
 
-test: test-rtl test-sizing test-figures test-measures test-benches test-planted signoff-run
+test: test-rtl test-sizing test-figures test-measures test-merge test-benches test-planted signoff-run
 
 # plotting and the layout picture only
 venv: $(VENV)/done
@@ -63,7 +63,7 @@ test-planted:
 BLOCK_CONFIGS := $(foreach cell,$(LAYOUT_CELLS),signoff/$(cell).toml)
 SIGNOFF_LOGS := $(BUILD)/signoff-logs
 
-signoff-run: rtl generated extract test-rtl test-sizing test-figures test-measures test-benches test-planted
+signoff-run: rtl generated extract test-rtl test-sizing test-figures test-measures test-merge test-benches test-planted
 	@echo "Pending (signoff/pending):"
 	@cat signoff/pending
 	@echo
