@@ -6,20 +6,18 @@ vdd vdd 0 {vdd}
 vbench vbench 0 {vdd}
 ven enraw 0 pwl(0 0 1u 0 1.002u {vdd})
 xben enraw 0 0 vbench vbench en sky130_fd_sc_hd__buf_2
-xb en vbp vbq vbpd ibp vdd 0 bias
+xb en vbp vbq vbpd ibp vbt vdd 0 bias
 
 * comparator reference load
 vmeas vdd ibpm 0
 xload ibp ibp ibpm ibpm sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* OTA tail copy with its gate filter, feeding a copy of the input pair at vcm +- 0.5 mV
-xrt vbp gt 0 sky130_fd_pr__res_high_po_0p35 l=20
-xct vdd gt vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=20 nf=2 ad=5.8 as=5.8 pd=42.3 ps=42.3
-xtail src gt vdd vdd sky130_fd_pr__pfet_01v8 w=256 l=4 nf=32 ad=37.1 as=37.1 pd=290 ps=290
+* OTA tail copy on the filtered gate, feeding a copy of the input pair at vcm +- 0.5 mV
+xtail src vbt vdd vdd sky130_fd_pr__pfet_01v8 w=272 l=4 nf=34 ad=39.4 as=39.4 pd=308 ps=308
 vinp inp 0 0.4505
 vinn inn 0 0.4495
-xin1 da inp src vdd sky130_fd_pr__pfet_01v8_lvt w=672.18 l=0.97 nf=68 ad=97.5 as=97.5 pd=692 ps=692
-xin2 db inn src vdd sky130_fd_pr__pfet_01v8_lvt w=672.18 l=0.97 nf=68 ad=97.5 as=97.5 pd=692 ps=692
+xin1 da inp src src sky130_fd_pr__pfet_01v8_lvt w=672.18 l=0.97 nf=68 ad=97.5 as=97.5 pd=692 ps=692
+xin2 db inn src src sky130_fd_pr__pfet_01v8_lvt w=672.18 l=0.97 nf=68 ad=97.5 as=97.5 pd=692 ps=692
 
 vda da 0 0.3
 vdb db 0 0.3

@@ -8,7 +8,7 @@ vbench vbench 0 {vdd}
 * The reference's own noise is not the channel's, so its source impedance is noiseless here
 vcmsrc vcmraw 0 0.45
 rcm vcmraw vcm 10k noisy=0
-xbias vbench vbp vbq vbpd ibp vdd 0 bias
+xbias vbench vbp vbq vbpd ibp vbt vdd 0 bias
 
 * e1 through a series source, the input that noise is referred to
 xpnp e1p e8 vbq vdd 0 pnp_pair
@@ -21,8 +21,8 @@ xbp1 p1raw 0 0 vbench vbench phi1 sky130_fd_sc_hd__buf_2
 xbp2 p2raw 0 0 vbench vbench phi2 sky130_fd_sc_hd__buf_2
 rcal cal vbench 1k
 rready ready 0 1k
-xph phi1 phi2 cal ready s1 s1b s8 s8b rst strobe clkl vdd 0 phase_drivers
-xamp e1 e8 vcm out s1 s1b s8 s8b rst t0 t1 t2 t3 t4 t5 t6 t7 vbp vbpd vdd 0 sc_amp
+xph phi1 phi2 cal ready s1 s1b s8 s8b rst rstl strobe clkl vdd 0 phase_drivers
+xamp e1 e8 vcm out s1 s1b s8 s8b rst rstl t0 t1 t2 t3 t4 t5 t6 t7 vbp vbt vbpd vdd 0 sc_amp
 
 * trim code from static levels through 1 kohm, 128 and then 129 for the step
 * A kit buffer on these lines made the kit's model check fail on a DAC switch during .noise.

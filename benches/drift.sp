@@ -6,10 +6,10 @@ Coetherm drift: a trim code found at 27 C and 1.8 V, held at the ends of tempera
 vdd vdd 0 {vdd}
 
 * blocks around the amplifier, enabled from the start
-xbias vbench vbp vbq vbpd ibp vdd 0 bias
+xbias vbench vbp vbq vbpd ibp vbt vdd 0 bias
 xpnp e1 e8 vbq vdd 0 pnp_pair
-xph phi1 phi2 cal ready s1 s1b s8 s8b rst strobe clkl vdd 0 phase_drivers
-xamp e1 e8 vcm out s1 s1b s8 s8b rst t0 t1 t2 t3 t4 t5 t6 t7 vbp vbpd vdd 0 sc_amp
+xph phi1 phi2 cal ready s1 s1b s8 s8b rst rstl strobe clkl vdd 0 phase_drivers
+xamp e1 e8 vcm out s1 s1b s8 s8b rst rstl t0 t1 t2 t3 t4 t5 t6 t7 vbp vbt vbpd vdd 0 sc_amp
 rready ready 0 1k
 
 * next stages

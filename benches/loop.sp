@@ -21,16 +21,18 @@ foreach code 0 128 255
     reset
     op
 
-    * loop gain by Middlebrook's voltage and current injections
-    alter vprobe ac = 1
-    alter iprobe ac = 0
+    * loop gain by Middlebrook's voltage and current injections at the output wire
+    * The driver side of the series source is out less the 5 ohm drop of the injected current.
+    alter iloopv ac = 1
+    alter iloopi ac = 0
     ac dec 40 1k 1g
-    let tv = -v(otaout)/v(out)
+    let tv = -(v(out) - 5)/v(out)
     set vplot = $curplot
-    alter vprobe ac = 0
-    alter iprobe ac = 1
+    alter iloopv ac = 0
+    alter iloopi ac = 1
     ac dec 40 1k 1g
-    let ti = i(vprobe)/(1 - i(vprobe))
+    let iy = (v(xamp.otaout) - v(out))/5
+    let ti = -iy/(1 + iy)
     let tloop = ({$vplot}.tv*ti - 1)/({$vplot}.tv + ti + 2)
     .include $ROOT/benches/measure/loop_crossing.inc
     destroy $vplot

@@ -2,7 +2,7 @@ Coetherm pnp pair dVBE against kT/q ln 8 at -40, 27 and 125 C
 .option num_threads=1
 vdd vdd 0 {vdd}
 vbench vbench 0 {vdd}
-xbias vbench vbp vbq vbpd ibp vdd 0 bias
+xbias vbench vbp vbq vbpd ibp vbt vdd 0 bias
 xpnp e1 e8 vbq vdd 0 pnp_pair
 
 * the input switches' load on the emitters

@@ -5,7 +5,7 @@ vbench vbench 0 {vdd}
 .include $ROOT/circuit/sc_amp.spice
 .include $ROOT/benches/include/vcm.inc
 .include $ROOT/benches/include/code128.inc
-xbias vbench vbp vbq vbpd ibp vdd 0 bias
+xbias vbench vbp vbq vbpd ibp vbt vdd 0 bias
 xpnp e1 e8 vbq vdd 0 pnp_pair
 
 * amplify phase held by static levels
@@ -15,15 +15,17 @@ xbp1 p1raw 0 0 vbench vbench phi1 sky130_fd_sc_hd__buf_2
 xbp2 p2raw 0 0 vbench vbench phi2 sky130_fd_sc_hd__buf_2
 rcal cal 0 1k
 rready ready 0 1k
-xph phi1 phi2 cal ready s1 s1b s8 s8b rst strobe clkl vdd 0 phase_drivers
+xph phi1 phi2 cal ready s1 s1b s8 s8b rst rstl strobe clkl vdd 0 phase_drivers
 
 * signal injected in series with the e8 emitter
 vsig e8 e8in dc 0 ac 0
-xamp e1 e8in vcm out s1 s1b s8 s8b rst t0 t1 t2 t3 t4 t5 t6 t7 vbp vbpd vdd 0 sc_amp
+xamp e1 e8in vcm out s1 s1b s8 s8b rst rstl t0 t1 t2 t3 t4 t5 t6 t7 vbp vbt vbpd vdd 0 sc_amp
 
-* The summing node holds charge in phi2 and has no DC path, so a noiseless 1 Gohm
-* sets its operating point at the output's, as the reset phase does.
-rdcx out xamp.x 1e9 noisy=0
+* The summing node holds charge in phi2 and has no DC path. A 1 TH inductor from out sets its
+* operating point at the output's, as the reset phase does, and opens above a fraction of a
+* hertz; a resistor large enough for that would let the junction leakage on x at 125 C pull
+* the operating point away.
+ldcx out xamp.x 1e12
 
 * next stages
 cadc out 0 2p
@@ -37,6 +39,14 @@ op
 alter vdd ac = 1
 ac lin 1 1meg 1meg
 let supply_gain = mag(v(out))
+
+* the paths that carry vdd: the e8 emitter, vcm and the tail's gate, per volt at 1 MHz
+let e8_mv_per_v = 1e3*mag(v(e8in))
+let vcm_mv_per_v = 1e3*mag(v(vcm))
+let tail_gate_follow = mag(v(vbt))
+echo "e8_mv_per_v = $&e8_mv_per_v"
+echo "vcm_mv_per_v = $&vcm_mv_per_v"
+echo "tail_gate_follow = $&tail_gate_follow"
 set supplyplot = $curplot
 alter vdd ac = 0
 alter vsig ac = 1

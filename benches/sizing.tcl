@@ -43,7 +43,6 @@ proc main {} {
             fail "$name is not set"
         }
     }
-    set vdd [expr {[info exists env(SIGNOFF_VDD)] ? $env(SIGNOFF_VDD) : 1.8}]
     set work $env(SIGNOFF_DIR)
 
     # Script's design
@@ -58,18 +57,17 @@ proc main {} {
     set junction_area [format %.4g [expr {0.29 * $width}]]
     set junction_perimeter [format %.4g [expr {2 * ($width + 0.29)}]]
 
-    # One device at the design current, bulk on vdd, drain vsd_v below the source
+    # One device at the design current, bulk on source as in the OTA, drain vsd_v below the source
     set probe "@m.xm1.m$device"
     set deck [list "* sizing bench: one input-pair device" \
         ".include $env(SIGNOFF_HEADER)" \
         ".include $env(SIGNOFF_NETLIST)" \
         ".option num_threads=1" \
-        "vb b 0 $vdd" \
         "vg g 0 $gate_voltage" \
         "ibias 0 s [expr {$id_ua * 1e-6}]" \
         "ed d x s 0 1" \
         "vx x 0 -$vsd_v" \
-        "xm1 d g s b $device w=$width l=$l_um nf=$nf ad=$junction_area as=$junction_area pd=$junction_perimeter ps=$junction_perimeter" \
+        "xm1 d g s s $device w=$width l=$l_um nf=$nf ad=$junction_area as=$junction_area pd=$junction_perimeter ps=$junction_perimeter" \
         ".control" \
         "set num_threads=1" \
         "op" \

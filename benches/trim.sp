@@ -10,7 +10,7 @@ Coetherm trim DAC span and linearity at the OTA input
 vdd vdd 0 {vdd}
 .include $ROOT/benches/include/vcm.inc
 vbench vbench 0 {vdd}
-xbias vbench vbp vbq vbpd ibp vdd 0 bias
+xbias vbench vbp vbq vbpd ibp vbt vdd 0 bias
 xpnp e1 e8 vbq vdd 0 pnp_pair
 xibp ibp ibp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
@@ -40,7 +40,7 @@ rt5 t5 b5 1k
 rt6 t6 b6 1k
 rt7 t7 b7 1k
 
-xamp e1 e8 vcm out s1 s1b s8 s8b rst t0 t1 t2 t3 t4 t5 t6 t7 vbp vbpd vdd 0 sc_amp
+xamp e1 e8 vcm out s1 s1b s8 s8b rst rstl t0 t1 t2 t3 t4 t5 t6 t7 vbp vbt vbpd vdd 0 sc_amp
 cadc out 0 2p
 
 .control

@@ -1,5 +1,5 @@
 * Coetherm bias: weak-inversion beta multiplier, start-up, enable and mirrors
-.subckt bias en vbp vbq vbpd ibp vdd vss
+.subckt bias en vbp vbq vbpd ibp vbt vdd vss
 
 * enable inverter
 xenp enb en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -80,6 +80,33 @@ xd7 vbpd en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 p
 
 * comparator reference sink, 5 uA
 xm16 ibp vbn vss vss sky130_fd_pr__nfet_01v8 w=6 l=8 ad=1.74 as=1.74 pd=12.58 ps=12.58
+
+* OTA tail gate, filtered near 20 kHz from a diode of its own
+* The capacitor is to vdd, so the tail's gate-source voltage holds when vdd moves at 1 MHz,
+* and the filter keeps the bias's noise off the tail current, which reaches the summing node
+* through the pair's common source. The diode is fed from vbn rather than taken from vbp, so
+* the 9 pF on vbt never loads the core while it starts.
+xm17 vbr vbn vss vss sky130_fd_pr__nfet_01v8 w=6 l=8 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xm18 vbr vbr vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 nf=2 ad=4.64 as=4.64 pd=33.2 ps=33.2
+xd11 vbr en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrt vbr vbt vss sky130_fd_pr__res_high_po_0p35 l=880
+xct vdd vbt vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=20 nf=2 ad=2.9 as=5.8 pd=21.2 ps=42.3
+
+* filter bypass for the first 4 us or so after en
+* The filter's 8 us time constant would hold the tail off through the settle cycles. A timer of
+* 0.25 uA from vbp into 3.2 pF opens the bypass about 3 us after the core has started, when
+* vbr has settled. Its small channel charge moves vbt by about 0.2 mV when it opens.
+xbn vbr byp vbt vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xbp vbr tmd vbt vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtm tm vbp vdd vdd sky130_fd_pr__pfet_01v8 w=0.8 l=4 ad=0.232 as=0.232 pd=2.18 ps=2.18
+xtc tm vss sky130_fd_pr__cap_mim_m3_1 w=40 l=40
+xtr tm enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xi1p tmb tm vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xi1n tmb tm vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xi2p tmd tmb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xi2n tmd tmb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xi3p byp tmd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xi3n byp tmd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * decoupling of the bias lines; it filters the core's flicker noise below 100 kHz
 xcbn vss vbn vss vss sky130_fd_pr__nfet_01v8 w=20 l=10 nf=2 ad=5.8 as=5.8 pd=42.3 ps=42.3

@@ -44,4 +44,11 @@ xbufn2 dec qn vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58
 xdummyp qbn qb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xdummyn qbn qb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
+* wire loads, estimated
+cwo1 o1 vss 2f
+cwo2 o2 vss 2f
+cwdi1 di1 vss 1f
+cwdi2 di2 vss 1f
+cwq q vss 2f
+cwqb qb vss 2f
 .ends comparator

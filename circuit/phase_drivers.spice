@@ -1,5 +1,5 @@
 * Phase drivers: switch phases, comparator strobe and logic clock from phi1 and phi2
-.subckt phase_drivers phi1 phi2 cal ready s1 s1b s8 s8b rst strobe clkl vdd vss
+.subckt phase_drivers phi1 phi2 cal ready s1 s1b s8 s8b rst rstl strobe clkl vdd vss
 
 * strobe, first after phi2 falls
 xstrobe phi2 ready vss vss vdd vdd strobe sky130_fd_sc_hd__nor2_2 $ one stage into 30 fF
@@ -32,6 +32,9 @@ xs8 cal phi2d vss vss vdd vdd s8x sky130_fd_sc_hd__and2b_1
 xs8p s8x vss vss vdd vdd s8 sky130_fd_sc_hd__buf_2 $ 10 fF gate
 xs8n s8x vss vss vdd vdd s8b sky130_fd_sc_hd__inv_2 $ matches buf_2 edge
 
+* phi1 load switch, opens with the e1 switch, a few ns after the reset switch
+xrstl phi1d vss vss vdd vdd rstl sky130_fd_sc_hd__buf_2 $ 5 fF gate
+
 * logic clock, phi1 delayed 19 ns
 xdla phi1 vss vss vdd vdd dla sky130_fd_sc_hd__inv_4 $ strong, so RC dominates
 xdlr dla dlb vss sky130_fd_pr__res_high_po_0p35 l=55 $ about 56 kohm
@@ -39,4 +42,13 @@ xdlc dlb vss sky130_fd_pr__cap_mim_m3_1 w=14 l=14 $ about 0.4 pF
 xdlb dlb vss vss vdd vdd clkn sky130_fd_sc_hd__inv_1 $ light load on RC
 xdld clkn vss vss vdd vdd clkl sky130_fd_sc_hd__buf_2 $ sharp edge to logic
 
+* wire loads, estimated
+cwrst rst vss 5f
+cwrstl rstl vss 5f
+cws1 s1 vss 5f
+cws1b s1b vss 5f
+cws8 s8 vss 5f
+cws8b s8b vss 5f
+cwstrobe strobe vss 10f
+cwclkl clkl vss 5f
 .ends phase_drivers

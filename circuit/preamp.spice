@@ -25,4 +25,8 @@ xdiode2 outp outp vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd
 xcross1 outn outp vss vss sky130_fd_pr__nfet_01v8_lvt w=0.7 l=4 ad=0.203 as=0.203 pd=1.98 ps=1.98
 xcross2 outp outn vss vss sky130_fd_pr__nfet_01v8_lvt w=0.7 l=4 ad=0.203 as=0.203 pd=1.98 ps=1.98
 
+* wire loads, estimated
+cwoutp outp vss 3f
+cwoutn outn vss 3f
+cwtail tail vss 2f
 .ends preamp

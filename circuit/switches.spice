@@ -1,5 +1,5 @@
 * Coetherm input and reset switches
-.subckt switches e1 e8 ctop x out s1 s1b s8 s8b rst vcm vdd vss
+.subckt switches e1 e8 ctop x out s1 s1b s8 s8b rst rstl vcm vdd vss
 
 * e1 gate, lvt NMOS for 0.5 to 0.85 V inputs
 * The PMOS half is off at ss_cold, so the NMOS alone must stay near 5 kohm at 0.85 V
@@ -21,6 +21,13 @@ xr x rst out vcm sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6
 xrd x rstb x vcm sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xrip rstb rst vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xrin rstb rst vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* load on out in phi1 alone, 3.5 pF of MIM
+* It sets the unity-gain loop's crossover in phi1 near 11 MHz, while the amplify phase keeps its
+* own bandwidth. Its switch opens after the reset switch, so its channel charge lands on out
+* once the summing node is isolated, and the amplify phase removes it.
+xl out rstl lo vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcl lo vss sky130_fd_pr__cap_mim_m3_1 w=42 l=42
 
 * wire loads, estimated
 cw1 ctop vss 5f

@@ -18,16 +18,7 @@ set plan {
     {D D D D D}
 }
 
-proc rect {layer x1 y1 x2 y2} {
-    box ${x1}um ${y1}um ${x2}um ${y2}um
-    paint $layer
-}
-
-proc pin {name layer x1 y1 x2 y2 index} {
-    rect $layer $x1 $y1 $x2 $y2
-    label $name center $layer
-    port make $index
-}
+source [file join [file dirname [info script]] draw.tcl]
 
 proc kind {row column} {
     global plan
@@ -111,6 +102,18 @@ rect m3 [expr {2*$p + 11.5}] [expr {$edge + 1}] [expr {2*$p + 12.5}] [expr {2*$p
 
 # vss tab on the left dummy column
 rect m3 [expr {$edge + 1}] [expr {$p + 4}] 0 [expr {$p + 6}]
+
+# shield: a grounded m5 plate over the whole array and the x lead, so that routing above cannot
+# couple into the summing node. It lands on the m4 straps of the bottom and top dummy rows,
+# beside their via3, and adds about 57 fF from x to vss.
+rect m5 [expr {$edge + 1.2}] [expr {-$rim}] [expr {4*$p + $unit + $rim}] [expr {4*$p + $unit + $rim}]
+foreach row {0 4} {
+    for {set column 0} {$column < 4} {incr column} {
+        set x [expr {$column * $p + 13.4}]
+        set y [expr {$row * $p + 4.4}]
+        rect via4 $x $y [expr {$x + 1.2}] [expr {$y + 1.2}]
+    }
+}
 
 # ports
 pin ctop m3 $edge [expr {2*$p + 11.5}] [expr {$edge + 1}] [expr {2*$p + 12.5}] 1

@@ -9,7 +9,10 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 
 layout: $(foreach cell,$(LAYOUT_CELLS),$(LAYOUT_DIR)/$(cell).gds)
 
-$(LAYOUT_DIR)/%.gds: layout/%.tcl
+# the OTA's script reads its device sizes from the schematic
+$(LAYOUT_DIR)/ota.gds: circuit/ota.spice
+
+$(LAYOUT_DIR)/%.gds: layout/%.tcl layout/draw.tcl
 	@mkdir -p $(@D)
 	@rm -f $@
 	LAYOUT_DIR=$(LAYOUT_DIR) $(MAGIC) $< > $(LAYOUT_DIR)/$*.log 2>&1

@@ -18,7 +18,7 @@ $(VENV)/done:
 	touch $@
 
 # whole channel at tt: every figure from the one channel run, and a plot
-sim: rtl venv
+sim: rtl generated extract venv
 	@mkdir -p $(SIM_DIR)
 	set -o pipefail; signoff sim $(SIGNOFF_CONFIG) channel --corner tt --samples 0 --out $(SIM_DIR)/run | tee $(SIM_DIR)/sim.log
 	@grep -Eq '^channel tt: .*ptat_mv=' $(SIM_DIR)/sim.log

@@ -2,6 +2,8 @@
 
 # Per length (um): n, ispec per square (A), vt0 as |VGS| (V) at the bias below, and
 # cga, the gate capacitance cgg per gate area (F/m2), all over the gm/ID window (1/V).
+# bulk_on_source has the bulk tied to the source. Its n and ispec are fitted together,
+# n_slope is the weak-inversion slope factor, and cgg per area is cga IC**cga_exponent.
 set ekv_fit {
     device sky130_fd_pr__pfet_01v8_lvt
     corner tt
@@ -18,5 +20,16 @@ set ekv_fit {
         1.0 {n 1.3034 ispec 5.1214e-08 vt0 0.5294 cga 1.8407e-03 ic_range {0.172 3.85} points 103 gm_error_max_pct 29.1 cga_spread_pct 25.3}
         1.5 {n 1.3063 ispec 6.6168e-08 vt0 0.5560 cga 1.9151e-03 ic_range {0.223 3.1} points 89 gm_error_max_pct 24.6 cga_spread_pct 23.0}
         2.0 {n 1.3062 ispec 6.6050e-08 vt0 0.5658 cga 1.9286e-03 ic_range {0.214 3.17} points 90 gm_error_max_pct 25.4 cga_spread_pct 24.0}
+    }
+    bulk_on_source {
+        gm_id_window {11.0 18.0}
+        lengths {
+            0.35 {n 2.0468 n_slope 1.5051 ispec 3.9040e-07 vt0 0.3418 cga 2.9445e-03 cga_exponent 0.1400 ic_range {0.0756 1.32} points 110 gm_error_max_pct 4.6 cga_error_max_pct 10.5}
+            0.5 {n 2.0876 n_slope 1.4425 ispec 4.7869e-07 vt0 0.4596 cga 3.2012e-03 cga_exponent 0.1611 ic_range {0.0648 1.16} points 120 gm_error_max_pct 3.4 cga_error_max_pct 8.3}
+            0.75 {n 2.1204 n_slope 1.4321 ispec 5.4545e-07 vt0 0.5164 cga 3.3188e-03 cga_exponent 0.1621 ic_range {0.0433 1.1} points 133 gm_error_max_pct 2.6 cga_error_max_pct 7.7}
+            1.0 {n 2.1129 n_slope 1.4304 ispec 5.6424e-07 vt0 0.5366 cga 3.3775e-03 cga_exponent 0.1633 ic_range {0.0381 1.09} points 137 gm_error_max_pct 2.0 cga_error_max_pct 6.9}
+            1.5 {n 2.0187 n_slope 1.4277 ispec 4.7035e-07 vt0 0.5300 cga 3.3749e-03 cga_exponent 0.1812 ic_range {0.0738 1.26} points 115 gm_error_max_pct 1.2 cga_error_max_pct 4.7}
+            2.0 {n 1.9996 n_slope 1.4270 ispec 4.3825e-07 vt0 0.5320 cga 3.3583e-03 cga_exponent 0.1845 ic_range {0.0824 1.31} points 112 gm_error_max_pct 0.8 cga_error_max_pct 4.5}
+        }
     }
 }

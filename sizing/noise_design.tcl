@@ -5,18 +5,26 @@
 # Feedback Amplifiers" (A. J. M. Montagne), sections "Feedback amplifier MOS
 # noise design equation", "Feasibility of the noise design", "From
 # transconductance and capacitance to current and geometry" and "Example".
+#
+# By default the drain current and length are held and the width is swept for
+# the least noise of the amplify phase, the folding sinks included. -method
+# closed_form is the reference's own method, c_iss at its closed-form optimum and
+# gm from the pair's budget.
 
 namespace eval noise_design {
     variable boltzmann 1.380649e-23
     variable electron 1.602176634e-19
     variable here [file dirname [file normalize [info script]]]
     variable fit_file [file join $here ekv_pfet_01v8_lvt_tt.tcl]
+    variable fits {}
     variable coefficient_names {alpha beta gamma delta epsilon}
 
-    # Input pair of the amplify phase. Flicker noise has its own line in the
-    # noise budget, so kf is 0 here. cox follows from toxe = 4.23 nm and is
+    # Input pair of the amplify phase. The pair's flicker noise has its own line
+    # in the noise budget, so kf is 0 here. cox follows from toxe = 4.23 nm and is
     # used only by the flicker term.
     variable defaults {
+        method optimum
+        fit ""
         cs 1e-12
         cf 0.2e-12
         fmin 100
@@ -31,7 +39,29 @@ namespace eval noise_design {
         current_max 0
         vsd 0.75
         finger_max 10e-6
+        current 40e-6
+        length 1e-6
+        cp 20e-15
+        sink_gm 0.659e-3
+        sink_gamma 2.18
+        sink_corner 125e3
+        sink_af 0.84
     }
+
+    # current is about half the tail. At the same current a shorter pair is quieter
+    # (pair and sinks 40 uV at 0.5 um against 49 uV at 1 um, 4 MHz loop pole),
+    # but its flicker noise and matching, which are not weighed here, are worse.
+    #
+    # cp is the summing node's capacitance to fixed nodes without the pair: 9.6 fF
+    # of the extracted capacitor array, 7.3 fF of the reset switch and its dummy in
+    # phi2 (ngspice AC at tt) and the 3 fF wire estimate of the switches.
+    #
+    # The sinks' figures come from one nfet_01v8, 64/4 with nf = 16, at 59 uA and
+    # VDS = 0.3 V (ngspice op and .noise at tt, 27 C). Its drain noise from 100 Hz
+    # to 10 MHz fits 4kT sink_gamma sink_gm (1 + (sink_corner/f)**sink_af) within 0.3%.
+
+    variable closed_form_only {budget devices gm_over_id current_max alpha beta gamma delta epsilon}
+    variable optimum_only {current length cp sink_gm sink_gamma sink_corner sink_af}
 }
 
 proc noise_design::fail {message} {
@@ -97,10 +127,10 @@ proc noise_design::parameters {arguments} {
         dict set params $key $value
     }
 
-    foreach key {cs cf fmin fmax budget gm_over_id vsd finger_max cox} {
+    foreach key {cs cf fmin fmax budget gm_over_id vsd finger_max cox current length sink_af} {
         require_number $key [dict get $params $key] 0 1
     }
-    foreach key {loop_pole kf af current_max} {
+    foreach key {loop_pole kf af current_max cp sink_gm sink_gamma sink_corner} {
         require_number $key [dict get $params $key]
     }
     set devices [dict get $params devices]
@@ -125,26 +155,69 @@ proc noise_design::parameters {arguments} {
             require_number "coefficient $name" [dict get $params $name]
         }
     }
+
+    variable closed_form_only
+    variable optimum_only
+    set method [dict get $params method]
+    if {$method eq "optimum"} {
+        set foreign $closed_form_only
+    } elseif {$method eq "closed_form"} {
+        set foreign $optimum_only
+    } else {
+        fail "method must be optimum or closed_form: \"$method\""
+    }
+    foreach key [dict keys $given] {
+        if {$key in $foreign} {
+            fail "$key does not apply to the $method method"
+        }
+    }
     return $params
 }
 
-# EKV fit, linear in L between the fitted lengths
+# EKV fit, linear in L between the fitted lengths. An empty path is the
+# committed fit.
+proc noise_design::use_fit {path} {
+    variable here
+    variable fit_file
+    if {$path eq ""} {
+        set path [file join $here ekv_pfet_01v8_lvt_tt.tcl]
+    }
+    set fit_file [file normalize $path]
+}
+
 proc noise_design::load_fit {} {
     variable fit_file
-    variable fit
-    if {[info exists fit]} {
-        return $fit
+    variable fits
+    if {[dict exists $fits $fit_file]} {
+        return [dict get $fits $fit_file]
     }
     if {![file readable $fit_file]} {
         fail "EKV fit $fit_file is missing; run make sizing-fit"
     }
+    if {[namespace exists ::noise_design::loaded]} {
+        namespace delete ::noise_design::loaded
+    }
     namespace eval ::noise_design::loaded [list source $fit_file]
+    if {![info exists ::noise_design::loaded::ekv_fit]} {
+        fail "EKV fit $fit_file sets no ekv_fit"
+    }
     set fit $::noise_design::loaded::ekv_fit
+    dict set fits $fit_file $fit
     return $fit
 }
 
-proc noise_design::ekv_at {length_um} {
-    set table [dict get [load_fit] lengths]
+# Keys interpolated in each table. The bulk-on-source table also gives its
+# fitted inversion levels, of which the overlap of the two lengths is kept.
+proc noise_design::ekv_at {length_um {bulk_on_source 0}} {
+    if {$bulk_on_source} {
+        if {[catch {dict get [load_fit] bulk_on_source lengths} table]} {
+            fail "the EKV fit has no bulk_on_source table; run make sizing-fit"
+        }
+        set keys {n n_slope ispec vt0 cga cga_exponent}
+    } else {
+        set table [dict get [load_fit] lengths]
+        set keys {n ispec vt0 cga}
+    }
     set lengths [lsort -real [dict keys $table]]
     set shortest [lindex $lengths 0]
     set longest [lindex $lengths end]
@@ -156,10 +229,21 @@ proc noise_design::ekv_at {length_um} {
     }
     set share [expr {($length_um - $low) / ($high - $low)}]
     set result {}
-    foreach key {n ispec vt0 cga} {
+    foreach key $keys {
+        if {![dict exists $table $low $key] || ![dict exists $table $high $key]} {
+            fail "the EKV fit has no $key at L = $low or $high um"
+        }
         set a [dict get $table $low $key]
         set b [dict get $table $high $key]
+        if {![string is double -strict $a] || ![string is double -strict $b]} {
+            fail "the EKV fit's $key at L = $low or $high um is not a number"
+        }
         dict set result $key [expr {$a + $share * ($b - $a)}]
+    }
+    if {$bulk_on_source} {
+        lassign [dict get $table $low ic_range] low_min low_max
+        lassign [dict get $table $high ic_range] high_min high_max
+        dict set result ic_range [list [expr {max($low_min, $high_min)}] [expr {min($low_max, $high_max)}]]
     }
     return $result
 }
@@ -278,13 +362,18 @@ proc noise_design::geometry {gm ciss gm_over_id} {
     return [list $width $length $ic $ekv]
 }
 
-proc noise_design::design {params} {
-    variable coefficient_names
+proc noise_design::check_vsd {params} {
     set fitted [dict get [load_fit] vsd]
     set vsd [dict get $params vsd]
     if {$vsd < [tcl::mathfunc::min {*}$fitted] || $vsd > [tcl::mathfunc::max {*}$fitted]} {
         fail "vsd = $vsd V is outside the fitted range ([join $fitted {, }] V)"
     }
+}
+
+proc noise_design::design {params} {
+    variable coefficient_names
+    use_fit [dict get $params fit]
+    check_vsd $params
     set given [dict exists $params alpha]
     set gm_over_id [dict get $params gm_over_id]
     set ut [thermal_voltage]
@@ -339,12 +428,139 @@ proc noise_design::design {params} {
         vsg $vsg vsd [dict get $params vsd] ft $ft]
 }
 
+# One device of the pair at the given width, bulk on source
+proc noise_design::pair_at {params width} {
+    set length [dict get $params length]
+    set current [dict get $params current]
+    set ekv [ekv_at [expr {$length * 1e6}] 1]
+    set ic [expr {$current * $length / ([dict get $ekv ispec] * $width)}]
+    set gm [expr {$current * [gm_over_id_at $ic [dict get $ekv n]]}]
+    set ciss [expr {[dict get $ekv cga] * $ic ** [dict get $ekv cga_exponent] * $width * $length}]
+    set inversion [expr {log(exp(sqrt($ic)) - 1.0)}]
+    return [dict create width $width length $length current $current ic $ic gm $gm ciss $ciss \
+        n_gamma [expr {[dict get $ekv n_slope] * [channel_gamma $ic]}] \
+        vsg [expr {[dict get $ekv vt0] + 2.0 * [dict get $ekv n] * [thermal_voltage] * $inversion}]]
+}
+
+# Band integrals that do not depend on the pair
+proc noise_design::bands {params} {
+    set sink_af [dict get $params sink_af]
+    return [dict create \
+        white [band_integral $params 0] \
+        pair_flicker [band_integral $params [expr {-[dict get $params af]}]] \
+        sink_flicker [expr {[dict get $params sink_corner] ** $sink_af * [band_integral $params [expr {-$sink_af}]]}]]
+}
+
+# Noise of the amplify phase referred to the channel input (V2)
+#
+# The pair's bulk is on its common source, which the tail leaves floating, so
+# c_iss hangs from that node and not from a fixed one. cgd is only about 4 fF of
+# overlap at 200 um, and the folding nodes are taken as fixed. The drain noise of
+# the device on the summing node then sees Cs + Cf + Cp + c_iss, the other
+# device's sees Cs + Cf + Cp, and a difference current at the folding nodes, as
+# from the sinks, sees Cs + Cf + Cp + c_iss/2. The tail's noise also reaches x
+# through c_iss/2. By hand it is under 1% of the power at this size, so it is
+# left out.
+proc noise_design::amplify_noise {params bands pair} {
+    variable boltzmann
+    dict with pair {}
+    set cs [dict get $params cs]
+    set fixed [expr {$cs + [dict get $params cf] + [dict get $params cp]}]
+    set kt4 [expr {4.0 * $boltzmann * ([dict get [load_fit] temp] + 273.15)}]
+
+    # Pair
+    set density [expr {$kt4 * $n_gamma / $gm * [dict get $bands white]}]
+    if {[dict get $params kf] > 0} {
+        set cox [dict get $params cox]
+        set density [expr {$density + [dict get $params kf] / ($cox ** 2 * $width * $length) * [dict get $bands pair_flicker]}]
+    }
+    set pair_noise [expr {$density * (($fixed + $ciss) ** 2 + $fixed ** 2) / $cs ** 2}]
+
+    # Folding sinks, both
+    set sink_current [expr {2.0 * $kt4 * [dict get $params sink_gamma] * [dict get $params sink_gm] \
+        * ([dict get $bands white] + [dict get $bands sink_flicker])}]
+    set sink_noise [expr {$sink_current / $gm ** 2 * (($fixed + $ciss / 2.0) / $cs) ** 2}]
+
+    return [dict create pair_noise $pair_noise sink_noise $sink_noise noise [expr {$pair_noise + $sink_noise}]]
+}
+
+# Width of least noise inside the fitted inversion levels: a logarithmic grid,
+# then a golden section between the best point's neighbours
+proc noise_design::optimum_width {params bands} {
+    set length [dict get $params length]
+    set current [dict get $params current]
+    set ekv [ekv_at [expr {$length * 1e6}] 1]
+    lassign [dict get $ekv ic_range] ic_low ic_high
+    set narrow [expr {log($current * $length / ([dict get $ekv ispec] * $ic_high))}]
+    set wide [expr {log($current * $length / ([dict get $ekv ispec] * $ic_low))}]
+
+    set steps 200
+    set best 0
+    for {set k 0} {$k <= $steps} {incr k} {
+        set width [expr {exp($narrow + ($wide - $narrow) * $k / $steps)}]
+        set noise [dict get [amplify_noise $params $bands [pair_at $params $width]] noise]
+        if {$k == 0 || $noise < $least} {
+            set least $noise
+            set best $k
+        }
+    }
+    if {$best == 0 || $best == $steps} {
+        set ic [expr {$best == 0 ? $ic_high : $ic_low}]
+        fail [format "the least noise lies at the edge of the fitted inversion levels (IC = %.3g at L = %.3f um)" \
+            $ic [expr {$length * 1e6}]]
+    }
+
+    set step [expr {($wide - $narrow) / $steps}]
+    set low [expr {$narrow + ($best - 1) * $step}]
+    set high [expr {$narrow + ($best + 1) * $step}]
+    set ratio [expr {(sqrt(5.0) - 1.0) / 2.0}]
+    for {set pass 0} {$pass < 60} {incr pass} {
+        set c [expr {$high - $ratio * ($high - $low)}]
+        set d [expr {$low + $ratio * ($high - $low)}]
+        set noise_c [dict get [amplify_noise $params $bands [pair_at $params [expr {exp($c)}]]] noise]
+        set noise_d [dict get [amplify_noise $params $bands [pair_at $params [expr {exp($d)}]]] noise]
+        if {$noise_c < $noise_d} {
+            set high $d
+        } else {
+            set low $c
+        }
+    }
+    return [expr {exp(($low + $high) / 2.0)}]
+}
+
+proc noise_design::optimum {params} {
+    use_fit [dict get $params fit]
+    check_vsd $params
+    set bands [bands $params]
+    set width [optimum_width $params $bands]
+
+    # Fingers as in the closed form, then the model at the drawn geometry
+    set finger_max [dict get $params finger_max]
+    set fingers [expr {2 * int(ceil($width / (2.0 * $finger_max)))}]
+    set finger [expr {round($width / $fingers / 5e-9) * 5e-9}]
+    dict set params length [expr {round([dict get $params length] / 5e-9) * 5e-9}]
+    set pair [pair_at $params [expr {$finger * $fingers}]]
+    set noise [amplify_noise $params $bands $pair]
+
+    set fixed [expr {[dict get $params cs] + [dict get $params cf] + [dict get $params cp]}]
+    return [dict merge $pair $noise [dict create \
+        fingers $fingers finger $finger vsd [dict get $params vsd] \
+        ft [expr {[dict get $pair gm] / (2.0 * acos(-1) * [dict get $pair ciss])}] \
+        summing [expr {$fixed + [dict get $pair ciss] / 2.0}]]]
+}
+
 proc noise_design::report {params result} {
     set fit [load_fit]
-    set lines [list "# input pair: [dict get $fit device], [dict get $fit corner], [dict get $fit temp] C,\
-        [dict get $params budget] V rms over [dict get $params fmin] to [dict get $params fmax] Hz"]
-    foreach name {alpha beta gamma delta epsilon} {
-        lappend lines [format "%s = %.5g" $name [dict get $result $name]]
+    set closed_form [expr {[dict get $params method] eq "closed_form"}]
+    if {$closed_form} {
+        set lines [list "# input pair: [dict get $fit device], [dict get $fit corner], [dict get $fit temp] C,\
+            [dict get $params budget] V rms over [dict get $params fmin] to [dict get $params fmax] Hz"]
+        foreach name {alpha beta gamma delta epsilon} {
+            lappend lines [format "%s = %.5g" $name [dict get $result $name]]
+        }
+    } else {
+        set lines [list "# input pair: [dict get $fit device], [dict get $fit corner], [dict get $fit temp] C,\
+            bulk on source, least noise over [dict get $params fmin] to [dict get $params fmax] Hz"]
     }
     dict with result {}
     lappend lines \
@@ -360,13 +576,26 @@ proc noise_design::report {params result} {
         [format "ft_mhz = %.1f" [expr {$ft * 1e-6}]] \
         [format "vsg_v = %.3f" $vsg] \
         [format "vsd_v = %.3f" $vsd]
+    if {!$closed_form} {
+        lappend lines \
+            [format "summing_pf = %.4f" [expr {$summing * 1e12}]] \
+            [format "n_gamma = %.3f" $n_gamma] \
+            [format "pair_uv = %.2f" [expr {sqrt($pair_noise) * 1e6}]] \
+            [format "sinks_uv = %.2f" [expr {sqrt($sink_noise) * 1e6}]] \
+            [format "noise_uv = %.2f" [expr {sqrt($noise) * 1e6}]]
+    }
     return [join $lines \n]
 }
 
 proc noise_design::main {arguments} {
     if {[catch {
         set params [parameters $arguments]
-        set text [report $params [design $params]]
+        if {[dict get $params method] eq "closed_form"} {
+            set result [design $params]
+        } else {
+            set result [optimum $params]
+        }
+        set text [report $params $result]
     } message options]} {
         if {[dict get $options -errorcode] eq "NOISE_DESIGN"} {
             puts stderr "noise_design: $message"

@@ -12,11 +12,11 @@
 vdd vdd 0 {vdd}
 .include $ROOT/benches/include/vcm.inc
 .include $ROOT/benches/include/code128.inc
-xbias vbench vbp vbq vbpd ibp vdd 0 bias
+xbias vbench vbp vbq vbpd ibp vbt vdd 0 bias
 rcal cal 0 1k
 rready ready 0 1k
-xph phi1 phi2 cal ready s1 s1b s8 s8b rst strobe clkl vdd 0 phase_drivers
-xamp e1 e8 vcm out s1 s1b s8 s8b rst t0 t1 t2 t3 t4 t5 t6 t7 vbp vbpd vdd 0 sc_amp
+xph phi1 phi2 cal ready s1 s1b s8 s8b rst rstl strobe clkl vdd 0 phase_drivers
+xamp e1 e8 vcm out s1 s1b s8 s8b rst rstl t0 t1 t2 t3 t4 t5 t6 t7 vbp vbt vbpd vdd 0 sc_amp
 
 * next stages: ADC sampling capacitor and the comparator preamp
 cadc out 0 2p

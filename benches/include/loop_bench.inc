@@ -1,4 +1,5 @@
-* OTA loop testbench core: the amplifier wired by hand with the loop broken at the OTA output
+* OTA loop testbench core: sc_amp with static phases and code, out into the ADC and preamp
+.include $ROOT/circuit/sc_amp.spice
 vdd vdd 0 {vdd}
 vbench vbench 0 {vdd}
 .include $ROOT/benches/include/vcm.inc
@@ -15,7 +16,7 @@ rt4 t4 codelo 1k
 rt5 t5 codelo 1k
 rt6 t6 codelo 1k
 rt7 t7 codehi 1k
-xbias vbench vbp vbq vbpd ibp vdd 0 bias
+xbias vbench vbp vbq vbpd ibp vbt vdd 0 bias
 xpnp e1 e8 vbq vdd 0 pnp_pair
 
 * phase held by static levels: sel = 1 holds phi1 (reset), sel = 0 holds phi2
@@ -26,22 +27,20 @@ xbp1 p1raw 0 0 vbench vbench phi1 sky130_fd_sc_hd__buf_2
 xbp2 p2raw 0 0 vbench vbench phi2 sky130_fd_sc_hd__buf_2
 rcal cal 0 1k
 rready ready 0 1k
-xph phi1 phi2 cal ready s1 s1b s8 s8b rst strobe clkl vdd 0 phase_drivers
+xph phi1 phi2 cal ready s1 s1b s8 s8b rst rstl strobe clkl vdd 0 phase_drivers
+xamp e1 e8 vcm out s1 s1b s8 s8b rst rstl t0 t1 t2 t3 t4 t5 t6 t7 vbp vbt vbpd vdd 0 sc_amp
 
-* sc_amp wired by hand, loop broken at the OTA output
-xsw e1 e8 ctop x out s1 s1b s8 s8b rst vcm vdd 0 switches
-xcap ctop x out 0 cap_array
-xota vcm x otaout fa fb vbp vdd 0 ota
-xdac t0 t1 t2 t3 t4 t5 t6 t7 fa fb vbpd vdd 0 trim_dac
-xdec1 vcm 0 sky130_fd_pr__cap_mim_m3_1 w=20 l=20
-xdec2 vcm 0 sky130_fd_pr__cap_mim_m3_1 w=20 l=20
-xdec3 vcm 0 sky130_fd_pr__cap_mim_m3_1 w=20 l=20
-xdec4 vcm 0 sky130_fd_pr__cap_mim_m3_1 w=20 l=20
-* The summing node holds charge in phi2 and has no DC path, so a noiseless 1 Gohm
-* sets its operating point at the output's, as the reset phase does; its pole is near 100 Hz.
-rdcx out x 1e9 noisy=0
-vprobe out otaout dc 0 ac 0
-iprobe 0 out dc 0 ac 0
+* The summing node holds charge in phi2 and has no DC path. A 1 TH inductor from out sets its
+* operating point at the output's, as the reset phase does, and opens above a fraction of a
+* hertz; a resistor large enough for that would let the junction leakage on x at 125 C pull
+* the operating point away.
+ldcx out xamp.x 1e12
+
+* loop injection across sc_amp's output wire (rwout, 5 ohm)
+* A floating current source across the resistor is a series voltage source of 5 ohm times its
+* current, and a current source into out is the current injection.
+iloopv xamp.otaout out dc 0 ac 0
+iloopi 0 out dc 0 ac 0
 
 * next stages
 cadc out 0 2p

@@ -4,7 +4,7 @@ vdd vdd 0 {vdd}
 vbench vbench 0 {vdd}
 .include $ROOT/benches/include/vcm.inc
 .include $ROOT/benches/include/code128.inc
-xbias vbench vbp vbq vbpd ibp vdd 0 bias
+xbias vbench vbp vbq vbpd ibp vbt vdd 0 bias
 xpnp e1 e8 vbq vdd 0 pnp_pair
 cload1 e1 0 1p
 cload8 e8 0 1p
@@ -19,8 +19,8 @@ xcap ctopa xa outa 0 cap_array
 vdrive xs 0 dc 0.45 ac 0
 vhold outs 0 dc 0.72 ac 0
 vtops ctops 0 dc 0.7
-xsw ctops ctops ctops xs outs s1 s1b s8 s8b rst vcm vdd 0 switches
-xotas vcm xs outs fas fbs vbp vdd 0 ota
+xsw ctops ctops ctops xs outs s1 s1b s8 s8b rst rstl vcm vdd 0 switches
+xotas vcm xs outs fas fbs vbp vbt vdd 0 ota
 xdacs t0 t1 t2 t3 t4 t5 t6 t7 fas fbs vbpd vdd 0 trim_dac
 
 * switch gates as in phi2: e8 closed, e1 and reset open
@@ -29,10 +29,11 @@ vs1b s1b 0 {vdd}
 vs8 s8 0 {vdd}
 vs8b s8b 0 0
 vrst rst 0 0
+vrstl rstl 0 0
 
 * OTA in unity-gain feedback with a DC shift, which sets out anywhere from vcm up
 vshift xg outg dc 0
-xotag vcm xg outg fag fbg vbp vdd 0 ota
+xotag vcm xg outg fag fbg vbp vbt vdd 0 ota
 xdacg t0 t1 t2 t3 t4 t5 t6 t7 fag fbg vbpd vdd 0 trim_dac
 cadc outg 0 2p
 

@@ -2,7 +2,7 @@ Coetherm model: dVBE of the pnp pair from -40 to 125 C in 15 C steps
 .option num_threads=1
 vdd vdd 0 {vdd}
 vbench vbench 0 {vdd}
-xbias vbench vbp vbq vbpd ibp vdd 0 bias
+xbias vbench vbp vbq vbpd ibp vbt vdd 0 bias
 xpnp e1 e8 vbq vdd 0 pnp_pair
 
 * the input switches' load on the emitters
