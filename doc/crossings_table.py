@@ -22,8 +22,9 @@ HEADER = (
     "These runs are outside CI. The OTA, the trim DAC and the capacitor array are simulated\n"
     "from their extracted layouts, the other blocks from their schematics. With no gap\n"
     "between the clock phases the strobe falls on the switch edges and its kick on out grows\n"
-    "to about 1 mV, while the offset after trim stays within 30 uV. Both runs are of the design\n"
-    "as in commit a9a46fb, and integrate with Gear.\n"
+    "to about 1 mV, while the offset after trim stays within 30 uV. The crossings run is of the\n"
+    "design as in commit 6bfba8c, the zero-gap run of the design as in commit a9a46fb. Both\n"
+    "integrate with Gear.\n"
 )
 
 

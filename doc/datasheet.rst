@@ -42,6 +42,17 @@ The pnp pair is four unit devices (pnp_05v5_W3p40L3p40) against 32 at the same c
 Each unit then runs near 1.3 uA, low enough to keep high injection from bending dVBE over
 temperature.
 
+The OTA's input pair (pfet_01v8_lvt, 201.6 um at 1 um, 40 uA each) is sized by the noise
+script for the least input-referred noise with its own gate capacitance and the folding sinks'
+noise counted, and its bulk is on its common source. The folding branches carry about 15 uA.
+The mirror, its cascodes and their wide-swing bias diode are all standard-Vt, so they stay
+saturated from ss and -40 C to ff and 125 C, and the code found at one temperature holds at
+another. In phi1 a 3.5 pF MIM load is switched onto out: the unity-gain reset loop then
+crosses near 11 MHz while the amplify phase keeps its own bandwidth, and the load's switch
+opens a few ns after the reset switch. The tail's gate is filtered near 20 kHz, which keeps
+the bias's noise and the supply off the tail current; the filter is bypassed for about 5 us
+after ``en``.
+
 Pins
 ----
 

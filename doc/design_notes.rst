@@ -4,7 +4,7 @@ Design notes
 Each entry is a failure met while building the channel, with its cause and the fix or its
 present state. The first group comes from the first cut, the second from closing the corners
 and mismatch and from drawing the core, the third from the model, the logic's flow and the
-measurement tests. Every figure is from the schematic. It comes from the bench named beside
+measurement tests, and the fourth from giving the amplifier its margin. Every figure is from the schematic. It comes from the bench named beside
 it, run with `signoff sim` at tt while designing, or from the CI sign-off run where a corner
 or mismatch samples are named.
 
@@ -38,14 +38,19 @@ Supply rejection against noise
 With the input pair's bulk on vdd, the gate-to-bulk capacitance couples the supply onto vcm and
 the summing node, and psrr_db is 1.3 dB at 1 MHz. Tying the bulk to the common source gave
 37.9 dB, but the tail's noise then reached the floating summing node and input_uv rose to 84 uV
-at 27 C and 97 uV at 125 C, above the 80 uV limit. The bulk stays on vdd, and the stretch row
-psrr is open.
+at 27 C and 97 uV at 125 C, above the 80 uV limit. Those figures are the first cut's, with a
+different OTA and bias. The bulk went back to vdd then; it is on the common source again now,
+with the tail's gate filtered (entry "Tail filter and its bypass" below).
 
 No DC path to the summing node in phi2
 --------------------------------------
 In the amplify phase the summing node is held only by capacitors, so the operating point of an
-AC or noise analysis is undefined there. The loop and noise benches place a noiseless 1 Gohm
-resistor from `out` to the summing node. At 1 Gohm and 1.2 pF its corner is far below 100 Hz.
+AC or noise analysis is undefined there. The loop and noise benches first placed a noiseless
+1 Gohm resistor from `out` to the summing node, whose corner with the node's 1.2 pF sat near
+133 Hz and lifted the noise spectrum from 100 Hz to 1 kHz. At 100 Gohm the junction leakage on
+x at 125 C pulled the operating point away, and the loop gain in phi2 at ff_hot read 0.8. The
+loop, noise and psrr benches now use a 1 TH inductor, which is a short at DC and open above a
+fraction of a hertz.
 
 Trim DAC weights
 ----------------
@@ -472,3 +477,92 @@ shifted the other devices' mismatch draws.
 The held code is the fine phase's mean rounded half up, so when both swap states end
 alternating between k and k + 1 the code is k + 1 and quantization alone can leave up to
 1 LSB. The nominal tt run reads 0.81 LSB (code 123 against 122.19). The row stays open.
+
+Phase margin with a load on out in phi1
+---------------------------------------
+The reset phase runs the OTA at a feedback factor of 1 and the amplify phase near 0.1, and one
+crossover served both: 57.3 degrees at ff_hot. A MIM load on out that only phi1 sees now sets
+the phi1 crossover, and the amplify phase keeps its own. At 1.8 pF the least margin read
+61.4 degrees and at 3.5 pF 67.2 degrees (loop bench, schematic, three corners, with the first
+of the redesigned OTAs). Its switch is driven by rstl, a copy of the e1 switch's delayed phi1,
+so it opens 2.5 to 4.6 ns after the reset switch and its channel charge lands on out once x
+is isolated. With the 672 um pair, the gain bench's settled levels wandered by up to 0.3 mV
+from one amplify phase to the next at ff_hot with a 2 ns time step and not with 0.5 ns, a
+charge error of the integration around the load's switching. With the 201 um pair the two
+steps agree within 0.0003 in gain at every corner, so the benches keep their step.
+
+The loop bench on sc_amp
+------------------------
+The loop bench used to wire the amplifier by hand with a 0 V source between the OTA and out.
+It now instantiates sc_amp, whose OTA reaches out through an estimated 5 ohm of output wire. A
+floating current source across that resistor is the series voltage injection (5 ohm times its
+current), and a current source into out the current injection. In a scratch copy that also
+put a 0 V source in series, the two methods gave the same loop gain to within 1e-9 in
+magnitude and 1e-10 degrees in phase at tt.
+
+DC gain with 15 uA branches
+---------------------------
+With the branches cut from 25 to about 15 uA for noise, the first redesign (NMOS cascodes
+32/1, sinks at L = 4) read a gain of 4.91 at ff_hot, because the NMOS side's output resistance
+fell to 0.64 Mohm there (loop bench operating point, schematic). The cascodes became 64/2 and
+the sinks L = 8. Moving the sinks to L = 8 while their gate diode stayed at L = 4 first shifted
+their current, so the diode, the replica sink and the PMOS cascode bias sink follow at L = 8.
+Longer cascodes (96/3) raised the gain at ff_hot from 4.982 to 4.988 on the schematic but cost
+6 degrees of phase margin, so they stay at 64/2.
+
+Low-Vt mirror and its cascode bias at ff_hot
+--------------------------------------------
+The first tracking bias for the PMOS cascodes was a low-Vt replica of the mirror's diode over
+a low-Vt diode, with low-Vt cascodes whose bulk was on their own source so that the stack fit
+1.62 V at -40 C. At ff and 125 C the low-Vt mirror's gate-source voltage is only about 0.42 V
+and its threshold near 0.2 V, which left no room for both the mirror's and the cascode's
+saturation: in a sweep of the two diodes and the mirror's width the better of the two margins
+never rose above 0.03 V, and the DC gain stayed near 440 there (gain 4.944). A standard-Vt
+mirror has about 0.4 V more to share, its diode node still sits at 0.41 V at ss_cold, which
+keeps the low-Vt NMOS cascode saturated, and one standard-Vt wide-swing diode then tracks it.
+The gain read 4.966 at ff_hot with the old pair (schematic).
+
+Tail filter and its bypass
+--------------------------
+With the pair's bulk on its source, the bias's own noise reached the summing node through the
+tail and the pair's common source: the noise rose from 76.6 to 83.4 uV at 125 C, with the
+core's mirror, resistor and diode together near 37 uV (noise bench, schematic). The tail's
+gate is now filtered near 20 kHz (880 um of high-resistance poly into the tail's gate and a
+3.4 pF MOS capacitor to vdd), and the noise read 68.6 uV at 125 C (extracted OTA). Three
+failures came on the way:
+
+1. A bypass timer of 0.5 uA into 1.6 pF opened before vbp had settled at ss_cold and left vbt
+   27 mV off, about 15% of the tail current, recovering with the filter's 8 us.
+2. Bypassed straight onto vbp, the 9 pF on vbt loaded the core while it started: bias_startup
+   read 2.6 us at ss_cold and up to 3.2 us at the crossings.
+3. The filter now hangs from a diode of its own (xm18), fed from vbn, so the core never sees
+   that capacitance, and a timer of 0.25 uA into 3.2 pF opens the bypass near 5 us. bias_startup
+   reads 1.21 us or less at every corner and crossing, and the bypass's charge moves vbt by
+   0.17 mV when it opens (bias_start bench, schematic).
+
+Preamp's bulk on its tail
+-------------------------
+With the preamp's pair bulk on its tail, the body effect no longer lifts its source, and at
+ff_hot the pair sat in triode with 85 mV across it: the preamp's gain fell from 9.7 to 1.5
+(comparator bench, schematic). Wider load diodes brought the gain back, but the lower output
+level slowed the StrongARM to 3.9 ns at ss_cold and raised the kick on out from 28 to 240 uV.
+The preamp's bulk stays on vdd until the preamp itself is redesigned for the calibration, and
+the psrr bench prints the vcm path it leaves (about 11 mV/V at 1 MHz).
+
+Supply rejection of the redrawn amplifier
+-----------------------------------------
+With the pair's bulk on its source and the tail's gate filtered, psrr reads about 31 dB at
+ss_cold on the extracted core, where 1.0 dB was the built channel's. The tail's gate follows vdd
+to 99.3% at 1 MHz, so the two paths left are the e8 emitter (11 to 15 mV/V through its current
+source's drain junction) and vcm (9 to 11 mV/V, mostly the preamp's gate-to-bulk capacitance).
+The stretch row's 40 dB needs both to fall by about a factor of three.
+
+Junction areas of the merged extraction
+---------------------------------------
+layout/merge_fingers.py started each merged group from its first finger's ad, as, pd and ps
+and then added that finger again, added a reversed finger's drain area to the group's source,
+and kept the whole node's diffusion on every dummy whose drain and source share a net, as
+ext2spice gives it. fa and fb carried 105 um2 of n+ against 35.6 um2 drawn, src 808 against
+272 um2. Groups now start at zero, reversed fingers swap sides, and such devices share what
+the node's other devices leave. Every net of both drawn blocks now carries its drawn area and
+perimeter, and tests/merge/merge_test.py checks this on a hand-drawn case.

@@ -277,3 +277,109 @@ covers it. No independent reading of it was made.
        0.72 C from the pair alone.
      - Row temperature_error (model bench, with dVBE from pnp runs at twelve temperatures),
        the planted fault emitter_source_width, and rows function and noise.
+
+Review of the built channel: the amplifier
+------------------------------------------
+
+The channel with its drawn core, model, logic flow and datasheet was reviewed by a clean-clone
+CI run and by trial fixes in scratch copies. The rows below are the findings on the amplifier,
+named as in that review, with the fix built and what covers it now. The findings on the
+calibration (S1 to S7, S14, S17) are not built yet and stay on signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 26 9 30 27
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - S8
+     - Phase margin 57.3 degrees at ff_hot and 56.9 at a crossing, because the reset phase
+       (feedback factor 1) and the amplify phase (about 0.08) shared one crossover, and the
+       120/2 NMOS cascodes and the dummies put up to 1 pF on each folding node.
+     - critical
+     - A 3.5 pF MIM load on out that only phi1 sees (switches.spice, xl and xcl), which moves
+       the phi1 crossover near 11 MHz while phi2 keeps its own. Dummy gates on the rails.
+       NMOS cascodes 64/2 at 15 uA, sized for their saturation voltage and output resistance.
+     - Row stability at every corner and code, the crossings run, and settling.
+   * - S9
+     - The finger merge counted each group's first finger twice and gave shorted dummies the
+       whole node's diffusion: fa and fb carried 105 um2 of n+ against 35.6 um2 drawn.
+     - major
+     - Groups start at zero, a reversed finger's areas go on the right node, a finger with
+       drain and source on one net shares what the node's other devices leave. The merged
+       netlist now carries the drawn area and perimeter on every net of both blocks.
+     - `make test-merge` (known-answer case in tests/cases/merge), and the deliberate test bug
+       tests/planted/merge_finger_twice.patch that it must catch.
+   * - S10
+     - The held offset read 552 uV at ff_hot because the left PMOS cascode was in triode
+       when hot: its 0.55 um diode did not follow the low-Vt mirror.
+     - critical
+     - The mirror, the cascodes and their bias diode are now all standard-Vt at L = 1. The
+       diode sits at about 25 times the cascodes' density, so the mirror keeps 70 to 150 mV
+       above its saturation voltage at every crossing. A tracking stack of two low-Vt diodes
+       was built first and left only about 0.2 V to share at ff and 125 C (design notes).
+     - Row offset_held over 10 samples at every corner; `make headroom` prints vbpc, the
+       bias sink's VDS and the mirror's and cascode's margins at the crossings.
+   * - S11
+     - Noise 76.6 uV at 125 C, 4% from its limit, with the sinks and not the pair dominating.
+     - major
+     - Branches near 15 uA; the sizing script finds the pair's optimum with the EKV
+       inversion level and the sinks' noise over gm1 squared, and the pair follows it
+       (201.6 um at 1 um, c_iss 0.57 pF). The closed-form 1.2 pF case stays as its test.
+     - Row noise at 27 and 125 C, rows sizing_gm and sizing_ciss, `make test-sizing` and the
+       deliberate test bug sizing_sinks_left_out.
+   * - S12
+     - The pair's and sinks' gate bars were contacted at one end, about 13.4 kohm end to
+       end, which the capacitance-only extraction cannot see.
+     - major
+     - Gate bars strapped in metal with a contact at every finger pair. From the drawn
+       geometry about 25 ohm remain for an input device and 36 ohm for a sink, and the noise
+       bench adds their noise as equivalent drain currents.
+     - Row noise.
+   * - S13
+     - Sinks with centroids 1.8 um apart, an AABB mirror, no guard rings, pins inside the
+       routing spine, and routing free to pass over the summing node.
+     - moderate
+     - Sinks ABBA over BAAB with eight finger pairs a strip, the mirror ABBA, an n+ ring on
+       src around the pair's own well and a p+ ring on vss around the folding NMOS, pins at
+       the cell's edge, and a grounded metal 5 plate over the capacitor array and x.
+     - DRC and LVS in signoff/ota.toml and signoff/cap_array.toml; row offset_held.
+   * - S15
+     - Supply rejection was 1.0 dB with the pair's bulk on vdd, and the design notes still
+       quoted 37.9 dB from the first cut.
+     - stretch
+     - The pair's bulk on its common source, and the tail's gate filtered near 20 kHz from a
+       diode of its own with a bypass until about 5 us after en. The psrr bench prints the
+       e8 and vcm paths, which now set the figure. The preamp's bulk stays on vdd: on its tail
+       the preamp lost its gain at ff_hot (design notes).
+     - Stretch row psrr on the extracted core; rows noise and bias_startup.
+   * - S16
+     - `make sim` failed on a clean clone, since it did not build the layout it simulates.
+     - critical
+     - `make sim` depends on the layout and its extraction, and `.ci/run` runs `make sim`
+       before `make test`.
+     - .ci/run on a clean clone.
+   * - S18
+     - The loop bench wired the amplifier by hand, the DC path across the summing node had
+       its corner near 133 Hz, and preamp, comparator, phase drivers and the OTA's output
+       carried no wire load.
+     - minor
+     - The loop bench instantiates sc_amp and injects across its 5 ohm output wire; a 1 TH
+       inductor sets the summing node's operating point in the loop, noise and psrr benches;
+       estimated wire loads in those blocks.
+     - Rows stability, noise and psrr; the phase-driver rows.
+   * - Q3
+     - A phi1 load switched by rst would put its channel charge into the sampled charge.
+     - major
+     - The load's switch is driven by rstl, phi1 delayed with the e1 switch, so it opens
+       2.5 to 4.6 ns after the reset switch.
+     - Row load_after_reset (phase_drivers.load_after_rst_ns); row offset_held.
+   * - Q5
+     - Two stacked diodes with one standard-Vt device do not fit 1.62 V at -40 C.
+     - moderate
+     - One standard-Vt diode over its 5 uA sink, which keeps at least 0.18 V at every
+       crossing.
+     - `make headroom` (vbpc_sink_vds_v) at the crossings; settling and offset_held.

@@ -112,7 +112,7 @@ Python 3 and the sky130A kit under `$PDK_ROOT`. `make` drives
 everything, and bare `make` lists the targets:
 
 ```
-make sim     # whole channel at tt from one run: code, zero-input level, PTAT output, plot
+make sim     # drawn blocks and their extraction, then the whole channel at tt: code, levels, plot
 make test    # logic, sizing, figure and bench tests, deliberate test bugs, then signoff run
 ```
 
@@ -123,7 +123,7 @@ from -40 to 125 C, with no transistor run.
 each configuration in signoff/, the drawn blocks' beside the whole channel's, and prints the
 whole channel's log last. Only a last line of SIGNOFF PASS is
 signed off. SIGNOFF OPEN means that everything that failed is on the pending list. CI
-(`.ci/run`) installs what it uses and calls `make test`.
+(`.ci/run`) installs what it uses and runs `make sim`, then `make test`.
 
 | Pin | Direction | Description |
 |---|---|---|
