@@ -122,6 +122,17 @@ proc gm_error {points n ispec} {
     return $error
 }
 
+# inversion coefficient, gm error in percent and threshold of one swept point
+proc point_fit {point n ispec} {
+    global ut
+    lassign $point vsg id gm squares
+    set ic [expr {$id / ($ispec * $squares)}]
+    set model [expr {1.0 / ($n * $ut * [inversion_factor $ic])}]
+    set error [expr {abs($model * $id / $gm - 1.0) * 100.0}]
+    set threshold [expr {$vsg - 2.0 * $n * $ut * log(exp(sqrt($ic)) - 1.0)}]
+    return [list $ic $error $threshold]
+}
+
 proc fit_ispec {points n} {
     set low [expr {log(1e-10)}]
     set high [expr {log(1e-5)}]
@@ -245,12 +256,10 @@ foreach length $lengths {
     set gm_errors {}
     set areal {}
     foreach point $points {
-        lassign $point vsg id gm squares cgg
-        set ic [expr {$id / ($ispec * $squares)}]
-        set model [expr {1.0 / ($n * $ut * [inversion_factor $ic])}]
-        lappend gm_errors [expr {abs($model * $id / $gm - 1.0) * 100.0}]
-        lappend thresholds [expr {$vsg - 2.0 * $n * $ut * log(exp(sqrt($ic)) - 1.0)}]
-        lappend areal [expr {$cgg / $area}]
+        lassign [point_fit $point $n $ispec] ic gm_error threshold
+        lappend gm_errors $gm_error
+        lappend thresholds $threshold
+        lappend areal [expr {[lindex $point 4] / $area}]
     }
     set vt0 [median $thresholds]
 
@@ -296,12 +305,11 @@ foreach length $lengths {
     set gm_errors {}
     set ics {}
     foreach point $points {
-        lassign $point vsg id gm squares cgg
-        set ic [expr {$id / ($ispec * $squares)}]
-        set model [expr {1.0 / ($n * $ut * [inversion_factor $ic])}]
-        lappend gm_errors [expr {abs($model * $id / $gm - 1.0) * 100.0}]
-        lappend thresholds [expr {$vsg - 2.0 * $n * $ut * log(exp(sqrt($ic)) - 1.0)}]
+        lassign [point_fit $point $n $ispec] ic gm_error threshold
+        lappend gm_errors $gm_error
+        lappend thresholds $threshold
         lappend ics $ic
+        set cgg [lindex $point 4]
         lassign $sums sx sy sxx sxy
         set x [expr {log($ic)}]
         set y [expr {log($cgg / $area)}]
