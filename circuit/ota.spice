@@ -50,7 +50,9 @@ xqn vbpc gn vss vss sky130_fd_pr__nfet_01v8 w=9.6 l=8 ad=2.78 as=2.78 pd=19.8 ps
 xqd vbpc vbpc vdd vdd sky130_fd_pr__pfet_01v8 w=0.8 l=1 ad=0.232 as=0.232 pd=2.18 ps=2.18
 xpc vdd vbpc vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.6 ps=20.6
 
-* PMOS cascodes
+* PMOS cascodes, 15 uA
+* W/L = 64 keeps their saturation voltage near 0.1 V, and L = 1 their output resistance well
+* above the NMOS side's, which sets the DC gain.
 xpa da vbpc pa vdd sky130_fd_pr__pfet_01v8 w=64 l=1 nf=8 ad=9.28 as=11.6 pd=73.2 ps=88.7
 xpb out vbpc pb vdd sky130_fd_pr__pfet_01v8 w=64 l=1 nf=8 ad=9.28 as=11.6 pd=73.2 ps=88.7
 

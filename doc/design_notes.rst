@@ -525,8 +525,9 @@ The gain read 4.966 at ff_hot with the old pair (schematic).
 Tail filter and its bypass
 --------------------------
 With the pair's bulk on its source, the bias's own noise reached the summing node through the
-tail and the pair's common source: the noise rose from 76.6 to 83.4 uV at 125 C, with the
-core's mirror, resistor and diode together near 37 uV (noise bench, schematic). The tail's
+tail and the pair's common source. The first redesign read 83.4 uV at 125 C, of which the
+core's mirror, resistor and diode gave about 37 uV together (noise bench with each device's
+share, schematic, tt). The tail's
 gate is now filtered near 20 kHz (880 um of high-resistance poly into the tail's gate and a
 3.4 pF MOS capacitor to vdd), and the noise read 68.6 uV at 125 C (extracted OTA). Three
 failures came on the way:
@@ -534,7 +535,8 @@ failures came on the way:
 1. A bypass timer of 0.5 uA into 1.6 pF opened before vbp had settled at ss_cold and left vbt
    27 mV off, about 15% of the tail current, recovering with the filter's 8 us.
 2. Bypassed straight onto vbp, the 9 pF on vbt loaded the core while it started: bias_startup
-   read 2.6 us at ss_cold and up to 3.2 us at the crossings.
+   read 2.6 us at ss_cold, and with a resistor in series with the bypass up to 3.2 us at the
+   crossings.
 3. The filter now hangs from a diode of its own (xm18), fed from vbn, so the core never sees
    that capacitance, and a timer of 0.25 uA into 3.2 pF opens the bypass near 5 us. bias_startup
    reads 1.21 us or less at every corner and crossing, and the bypass's charge moves vbt by
