@@ -59,6 +59,7 @@ SOURCE = {
     "strobe_margin": "schematic",
     "switch_nonoverlap": "schematic",
     "reset_first": "schematic",
+    "load_after_reset": "schematic",
 }
 
 WHERE = re.compile(

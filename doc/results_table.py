@@ -40,6 +40,7 @@ TRIM = {
     "strobe_margin": "no trim",
     "switch_nonoverlap": "no trim",
     "reset_first": "no trim",
+    "load_after_reset": "no trim",
 }
 
 BEGIN = "<!-- results: written by doc/results_table.py -->"
