@@ -14,12 +14,13 @@ xbias vbench vbp vbq vbpd ibp vbt vdd 0 bias
 xpnp e1 e8 vbq vdd 0 pnp_pair
 xibp ibp ibp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* held in phi1: reset and e1 switches on, OTA in unity gain
+* held in phi1: reset, load and e1 switches on, OTA in unity gain
 rs1 s1 vbench 1k
 rs1b s1b 0 1k
 rs8 s8 0 1k
 rs8b s8b vbench 1k
 rrst rst vbench 1k
+rrstl rstl vbench 1k
 
 * code bits from static logic levels through 1 kohm; the code is the swept voltage on vcode
 vcode code 0 0

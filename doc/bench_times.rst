@@ -2,7 +2,7 @@ Bench run times
 ===============
 
 Time of each bench's run at tt (the first mismatch sample where the row has samples) in the
-CI sign-off run of `.ci/run` on a clean clone of commit a7224ba, read from the first and last
+CI sign-off run of `.ci/run` on a clean clone of commit a955d69, read from the first and last
 files of its run folder (the model bench's folder holds its channel run too). Eight runs share the 8 cores there, with the drawn blocks' own runs
 beside them for the first minutes, so each figure is close to the run's CPU time. The OTA,
 the trim DAC and the capacitor array are extracted layouts, with the OTA's fingers and the
@@ -17,35 +17,35 @@ deck integrates with Gear.
      - Runs in CI
      - What it simulates
    * - calibration
-     - 154
+     - 177
      - 30
      - whole channel, 40.1 us transient, calibration and nine forced codes
    * - recal
-     - 192
+     - 226
      - 3
      - whole channel, 63.3 us transient, supply step and a second calibration
    * - flow
-     - 225
+     - 202
      - 1
      - OpenROAD flow of the calibration logic on two cores, slow and fast corners
    * - decision_noise
-     - 182
+     - 145
      - 20
      - decision_sum's .noise, then the calibration deck with seeded noise on vcm, 32.1 us
    * - model
-     - 158
+     - 138
      - 3
      - block runs for the model's parameters and the model in Icarus, with the whole channel (30.2 us) running beside them
    * - channel
-     - 108
+     - 125
      - 3
      - whole channel, 30.2 us transient with the logic in Icarus
    * - drift
-     - 31
+     - 34
      - 30
      - amplifier at zero input, 3 us transients: trim search, gain and four ends
    * - trim
-     - 29
+     - 193
      - 3
      - DAC, DC sweep of all 256 codes and codes 0, 128 and 255 at -40 and 125 C
    * - phase_drivers
@@ -53,15 +53,15 @@ deck integrates with Gear.
      - 3
      - phase drivers alone, clock edges
    * - gain
-     - 16
+     - 19
      - 3
      - amplifier, two input levels, 12 us transient
    * - settle
-     - 13
+     - 14
      - 3
      - amplifier, 100 mV step
    * - loop
-     - 9
+     - 10
      - 3
      - OTA loop gain in phi1 and phi2 at codes 0, 128 and 255
    * - logic_bench
@@ -77,7 +77,7 @@ deck integrates with Gear.
      - 2
      - .noise at 27 and 125 C
    * - decision_sum
-     - 1
+     - 3
      - 3
      - .noise of one decision
    * - psrr
@@ -89,15 +89,21 @@ deck integrates with Gear.
      - 1
      - the logic's reset test in Icarus, under a second
 
-The calibration, decision_noise and drift runs make up most of the sign-off's CPU time: about
-73, 46 and 15 CPU minutes of its 2.8 or so CPU hours (recal 10, model and its channel 15,
-channel 5). The project's own rows start the long decision_noise and recal runs first, and
+The calibration, decision_noise and recal runs make up most of the sign-off's CPU time: about
+89, 48 and 11 CPU minutes of its 3.3 or so CPU hours (model and its channel 7, channel 6,
+drift 17). The project's own rows start the long decision_noise and recal runs first, and
 the short drift runs fill the cores at the end. The planted faults rerun their rows on
 patched copies after the specification check, two runs at a time each, and the pnp fault
 reruns the model bench at all three corners.
 
-That CI run took 25.8 minutes on 8 cores (1549 s), with 20.6 minutes in the specification
-check and 3 minutes in the faults. The run on commit 604e58f, with the model bench's channel
-after its extraction and the own rows in their old order, took 31.2 minutes (22.2 and 6.6),
-and the run on commit a9a46fb, before the model, the logic's benches, the flow and the
-faults, took 26.8 minutes.
+Against the run of commit a7224ba, the calibration runs take 15% longer and recal 18%. The
+cause was not traced; the phi1 load's switch adds two edges to every clock period. The
+trim bench took 193 s in that run because the phi1 load's switch gate, rstl, was left
+floating there, and its operating points fell back to ngspice's transient solution; with
+rstl held high it takes about 56 s a corner (`signoff sim` at the three corners).
+
+That CI run took 29.7 minutes on 8 cores (1782 s), with 22.3 minutes in the specification
+check and 3.3 minutes in the faults. It also runs `make sim` first now, which the earlier
+runs did not. The run on commit a7224ba took 25.8 minutes, the run on
+commit 604e58f 31.2 minutes, and the run on commit a9a46fb, before the model, the logic's
+benches, the flow and the faults, 26.8 minutes.

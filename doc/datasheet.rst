@@ -180,8 +180,9 @@ gates nothing.
 
 .. specification table: written by doc/datasheet_table.py
 
-From ``signoff run signoff/coetherm.toml`` in ``.ci/run`` on a clean clone of commit a7224ba
-(verdict SIGNOFF OPEN).
+From ``signoff run signoff/coetherm.toml`` in ``.ci/run`` on a clean clone of commit a955d69
+(verdict SIGNOFF FAIL only because the met row decision_noise was still on signoff/pending,
+which the next commit corrected).
 
 .. list-table::
    :header-rows: 1
@@ -201,7 +202,7 @@ From ``signoff run signoff/coetherm.toml`` in ``.ci/run`` on a clean clone of co
    * - ``function_typ``
      - PTAT output against 5 kT/q ln 8 after calibration, typical
      - -3 to 3
-     - 0.38929
+     - 0.78048
      - not run
      - not run
      - %
@@ -212,9 +213,9 @@ From ``signoff run signoff/coetherm.toml`` in ``.ci/run`` on a clean clone of co
    * - ``function``
      - PTAT output against 5 kT/q ln 8 after calibration
      - -3 to 3
-     - 0.38929
-     - 0.41464
-     - 0.20021
+     - 0.78048
+     - 0.88028
+     - 0.67307
      - %
      - channel
      - extracted core
@@ -234,7 +235,7 @@ From ``signoff run signoff/coetherm.toml`` in ``.ci/run`` on a clean clone of co
    * - ``supply_current``
      - Supply current, schematic
      - at most 260
-     - 208.59
+     - 199.71
      - not run
      - not run
      - uA
@@ -245,9 +246,9 @@ From ``signoff run signoff/coetherm.toml`` in ``.ci/run`` on a clean clone of co
    * - ``offset_trimmed``
      - Input-referred offset after calibration
      - at most 250
-     - 32.707 (worst of 10 samples)
-     - 20.64 (worst of 10 samples)
-     - 18.931 (worst of 10 samples)
+     - 23.43 (worst of 10 samples)
+     - 16.454 (worst of 10 samples)
+     - 16.688 (worst of 10 samples)
      - uV
      - calibration
      - extracted core
@@ -256,9 +257,9 @@ From ``signoff run signoff/coetherm.toml`` in ``.ci/run`` on a clean clone of co
    * - ``offset_trimmed_stretch``
      - Input-referred offset after calibration, stretch
      - at most 120 (stretch)
-     - 32.707 (worst of 10 samples)
-     - 20.64 (worst of 10 samples)
-     - 18.931 (worst of 10 samples)
+     - 23.43 (worst of 10 samples)
+     - 16.454 (worst of 10 samples)
+     - 16.688 (worst of 10 samples)
      - uV
      - calibration
      - extracted core
@@ -267,9 +268,9 @@ From ``signoff run signoff/coetherm.toml`` in ``.ci/run`` on a clean clone of co
    * - ``offset_untrimmed``
      - Input-referred offset before calibration, reported
      - reported
-     - 708.48 (worst of 10 samples)
-     - 760.99 (worst of 10 samples)
-     - 1122.4 (worst of 10 samples)
+     - 766.53 (worst of 10 samples)
+     - 752.43 (worst of 10 samples)
+     - 657.3 (worst of 10 samples)
      - uV
      - calibration
      - extracted core
@@ -278,9 +279,9 @@ From ``signoff run signoff/coetherm.toml`` in ``.ci/run`` on a clean clone of co
    * - ``calibration_code``
      - Calibration code against the code swept at zero input
      - at most 1
-     - 1.8391 (worst of 10 samples)
-     - 1.9228 (worst of 10 samples)
-     - 0.72055 (worst of 10 samples)
+     - 1.0701 (worst of 10 samples)
+     - 1.1843 (worst of 10 samples)
+     - 0.74721 (worst of 10 samples)
      - LSB
      - calibration
      - extracted core
@@ -289,9 +290,9 @@ From ``signoff run signoff/coetherm.toml`` in ``.ci/run`` on a clean clone of co
    * - ``gain``
      - Closed-loop gain, extracted core
      - 4.95 to 5.05
-     - 4.9609
-     - 4.9611
-     - 4.9615
+     - 4.9898
+     - 4.9837
+     - 4.962
      - V/V
      - gain
      - extracted core
@@ -300,9 +301,9 @@ From ``signoff run signoff/coetherm.toml`` in ``.ci/run`` on a clean clone of co
    * - ``settling``
      - Error 450 ns into the amplify phase after a 100 mV input step, extracted core
      - at most 0.1
-     - 0.026485
-     - 0.097627
-     - 0.024725
+     - 0.013889
+     - 0.061107
+     - 0.0084877
      - %
      - settle
      - extracted core
@@ -311,18 +312,18 @@ From ``signoff run signoff/coetherm.toml`` in ``.ci/run`` on a clean clone of co
    * - ``stability``
      - Least phase margin of the OTA in each of its feedback configurations
      - at least 60
-     - 60.797
-     - 61.404
-     - 57.315
+     - 72.634
+     - 76.161
+     - 70.748
      - deg
      - loop
      - extracted core
      - before trim, code 128
-     - missed
+     - met
    * - ``noise``
      - Input-referred noise, 100 Hz to 10 MHz, amplify phase, schematic .noise estimate
      - at most 80
-     - 68.709 at 27 C, 76.589 at 125 C
+     - 59.442 at 27 C, 68.592 at 125 C
      - not run
      - not run
      - uV
@@ -344,9 +345,9 @@ From ``signoff run signoff/coetherm.toml`` in ``.ci/run`` on a clean clone of co
    * - ``trim_span``
      - Trim range at the OTA input, the smaller side of plus and minus
      - at least 8
-     - 11.152
-     - 9.9162
-     - 12.009
+     - 13.601
+     - 11.422
+     - 15.704
      - mV
      - trim
      - extracted core
@@ -355,9 +356,9 @@ From ``signoff run signoff/coetherm.toml`` in ``.ci/run`` on a clean clone of co
    * - ``psrr``
      - Supply rejection at 1 MHz, extracted
      - at least 40 (stretch)
-     - 1.4007
-     - 1.7089
-     - 1.0026
+     - 32.559
+     - 30.887
+     - 33.689
      - dB
      - psrr
      - extracted core
@@ -366,9 +367,9 @@ From ``signoff run signoff/coetherm.toml`` in ``.ci/run`` on a clean clone of co
    * - ``bias_startup``
      - Beta-multiplier start-up from zero current to within 1% of its final current
      - at most 3
-     - 0.7566
-     - 2.1217
-     - 1.2624
+     - 0.97338
+     - 1.2075
+     - 0.87994
      - us
      - bias_start
      - schematic, extracted trim DAC as load
@@ -377,9 +378,9 @@ From ``signoff run signoff/coetherm.toml`` in ``.ci/run`` on a clean clone of co
    * - ``temperature_error``
      - Temperature error from -40 to 125 C after a one-point trim at 27 C, model
      - at most 1.5
-     - 0.13787
-     - 0.050455
-     - 0.15333
+     - 0.14886
+     - 0.077112
+     - 0.26288
      - C
      - model
      - model, with parameters from the extracted core
@@ -388,9 +389,9 @@ From ``signoff run signoff/coetherm.toml`` in ``.ci/run`` on a clean clone of co
    * - ``model_agreement``
      - Model against transistors on the output
      - at most 1000
-     - 288.05
-     - 180.9
-     - 449.12
+     - 87.46
+     - 102.28
+     - 137.27
      - uV
      - model
      - model against the extracted core
@@ -399,7 +400,7 @@ From ``signoff run signoff/coetherm.toml`` in ``.ci/run`` on a clean clone of co
    * - ``sizing_gm``
      - Sizing script's gm against ngspice
      - at most 20
-     - 2.63
+     - 0.25
      - not run
      - not run
      - %
@@ -410,7 +411,7 @@ From ``signoff run signoff/coetherm.toml`` in ``.ci/run`` on a clean clone of co
    * - ``sizing_ciss``
      - Sizing script's c_iss against ngspice
      - at most 20
-     - 3.4
+     - 3.36
      - not run
      - not run
      - %
@@ -476,20 +477,20 @@ From ``signoff run signoff/coetherm.toml`` in ``.ci/run`` on a clean clone of co
    * - ``decision_noise``
      - Offset held after a calibration with seeded decision noise, mean and 3 sigma over 20 seeds
      - -250 to 250
-     - -305.45 (mean - 3 sigma of 20 samples)
+     - -170.88 (mean - 3 sigma of 20 samples)
      - not run
      - not run
      - uV
      - decision_noise
      - extracted core, seeded noise
      - after trim, with decision noise
-     - missed
+     - met
    * - ``recal``
      - Input-referred offset after a recalibration at 1.98 V, first calibrated at 1.62 V
      - at most 250
-     - 18.466
-     - 13.185
-     - 7.9497
+     - 5.2608
+     - 9.833
+     - 9.3826
      - uV
      - recal
      - extracted core
@@ -498,20 +499,20 @@ From ``signoff run signoff/coetherm.toml`` in ``.ci/run`` on a clean clone of co
    * - ``offset_held``
      - Input-referred offset of a code found at 27 C and 1.8 V, held at -40 and 125 C, 1.62 and 1.98 V
      - at most 250
-     - 218.96 (worst of 10 samples)
-     - 147.56 (worst of 10 samples)
-     - 552 (worst of 10 samples)
+     - 71.743 (worst of 10 samples)
+     - 71.329 (worst of 10 samples)
+     - 93.274 (worst of 10 samples)
      - uV
      - drift
      - extracted core, no logic
      - after trim, code held from 27 C and 1.8 V
-     - missed
+     - met
    * - ``decision_noise_sum``
      - Half a trim step plus 3 sigma of the decision noise left after calibration, from .noise
      - at most 250
-     - 240.82
-     - 207.38
-     - 281.44
+     - 223.15
+     - 186.96
+     - 269.23
      - uV
      - decision_sum
      - extracted core, calculated from .noise
@@ -520,9 +521,9 @@ From ``signoff run signoff/coetherm.toml`` in ``.ci/run`` on a clean clone of co
    * - ``strobe_margin``
      - Comparator strobe to the next switch edge (e8 opening, e1 opening in calibration, reset closing)
      - at least 5
-     - 8.028
-     - 9.489
-     - 6.554
+     - 8.069
+     - 9.511
+     - 6.597
      - ns
      - phase_drivers
      - schematic
@@ -531,9 +532,9 @@ From ``signoff run signoff/coetherm.toml`` in ``.ci/run`` on a clean clone of co
    * - ``switch_nonoverlap``
      - Gap between the e1 and e8 switches, both ways
      - at least 1
-     - 5.499
-     - 4.637
-     - 6.039
+     - 5.537
+     - 4.91
+     - 6.1
      - ns
      - phase_drivers
      - schematic
@@ -542,9 +543,20 @@ From ``signoff run signoff/coetherm.toml`` in ``.ci/run`` on a clean clone of co
    * - ``reset_first``
      - Reset switch opening ahead of the e1 switch at the end of phi1
      - at least 1
-     - 3.012
-     - 4.405
-     - 2.407
+     - 3.083
+     - 4.596
+     - 2.464
+     - ns
+     - phase_drivers
+     - schematic
+     - no trim
+     - met
+   * - ``load_after_reset``
+     - Phi1 load switch opening after the reset switch at the end of phi1
+     - at least 1
+     - 3.084
+     - 4.584
+     - 2.458
      - ns
      - phase_drivers
      - schematic
@@ -555,9 +567,9 @@ From ``signoff run signoff/coetherm.toml`` in ``.ci/run`` on a clean clone of co
 
 The rows that are not met stand in signoff/pending, each with its reason, and
 doc/design_notes.rst records the attempts made on each. At the time of writing these are
-``calibration_code``, ``stability``, ``offset_held``, ``decision_noise`` and
-``decision_noise_sum``, and the stretch row ``psrr``. Outside CI, settling and phase margin also miss at a few crossings
-of the ranges (doc/crossings.rst).
+``calibration_code`` and ``decision_noise_sum``, and the stretch row ``psrr``. Outside CI,
+gain, settling, phase margin, trim span and bias start-up hold at all 20 crossings of the
+ranges (doc/crossings.rst).
 
 Calibration
 -----------
@@ -629,20 +641,19 @@ the held code no longer nulls them. Three figures describe this:
 - ``recal`` calibrates at 1.62 V, ramps the supply to 1.98 V and recalibrates there.
 - The model bench prints ``temp_error_frozen_c`` beside ``temperature_error``. It is the
   temperature error of a code found at 27 C and held from -40 to 125 C, noiseless and without
-  mismatch, and doc/model_temperature_error.png plots it. In the CI run of commit a7224ba it
-  was 0.81 C at tt, 0.22 C at ss_cold and 2.37 C at ff_hot (model, after trim at 27 C), against
-  0.14, 0.05 and 0.15 C when the channel calibrates at each temperature.
+  mismatch, and doc/model_temperature_error.png plots it. In the CI run of commit a955d69 it
+  was 0.20 C at tt, 0.16 C at ss_cold and 0.19 C at ff_hot (model, after trim at 27 C), against
+  0.15, 0.08 and 0.26 C when the channel calibrates at each temperature.
 
 An input-referred offset reads as a temperature error of offset / (k/q ln 8), which is 1 C
 for every 179 uV. The specification's 250 uV thus corresponds to 1.4 C.
 
-In the model the held code stays good below the calibration temperature and drifts as the
-die heats. On transistors the hot end is where ``offset_held`` misses its limit
-(signoff/pending gives the cause), so a code found cold or at room temperature cannot be
-trusted to 250 uV at 125 C. A recalibration at the new condition brings the offset back to
-the level of a fresh start-up, as ``recal`` shows. We therefore
-suggest pulsing ``recal`` once the die has reached its working temperature after power-up,
-and again whenever it or the supply has moved far from the point of the last calibration.
+Since the OTA's mirror and cascodes stay saturated from ss and -40 C to ff and 125 C, a code
+found at 27 C and 1.8 V holds within 93 uV at the four ends of the ranges over ten mismatch
+samples at each corner (``offset_held``, CI run of commit a955d69, extracted core). A
+recalibration at the new condition brings the offset back to the level of a fresh start-up,
+as ``recal`` shows, so a system that needs the least offset can still pulse ``recal`` once
+the die has reached its working temperature.
 Keep in mind that out carries no temperature for the 28 cycles of a recalibration, and that
 every calibration draws a new residual offset (next section).
 
@@ -664,15 +675,16 @@ over 20 seeds at tt, and it judges the mean and three sigma of the held offset a
 For a user this means that the offset of a part is a random variable from one start-up to
 the next, with a spread that ``decision_noise`` gives. Averaging many readings does not
 remove it, because it stays fixed until the next calibration. A reading taken after one start-up and a
-reading taken after another can differ by that spread even at the same temperature. Both
-rows stand on the pending list, so a system that needs the full 250 uV with margin should
-budget for this spread.
+reading taken after another can differ by that spread even at the same temperature. In the
+CI run of commit a955d69 ``decision_noise`` is met (-171 and +136 uV at mean minus and plus
+three sigma), while ``decision_noise_sum`` stays on the pending list at 269 uV at ff_hot, so a
+system that needs the full 250 uV with margin should budget for this spread.
 
 The model bench shows what the spread means for a temperature reading. With the model's
 decision noise on (94 to 128 uV rms a decision, from .noise at each corner), the reading's
 error after the one-point trim at 27 C, calibrated at each start-up and with the trim point's
-own start-up noisy too, reaches 1.72 C at tt, 1.66 C at ss_cold and 2.06 C at ff_hot as
-|mean| + 3 sigma over 20 seeds (``temp_noise_3sigma_c``, CI run of commit a7224ba, model).
+own start-up noisy too, reaches 1.37 C at tt, 1.13 C at ss_cold and 1.96 C at ff_hot as
+|mean| + 3 sigma over 20 seeds (``temp_noise_3sigma_c``, CI run of commit a955d69, model).
 The row ``temperature_error`` is the noiseless figure, as every transistor bench is
 noiseless, so a single start-up can read more than 1.5 C off until the decision noise is
 brought down.
@@ -690,9 +702,10 @@ Two further terms land in every output sample and are not part of that figure:
 - The sampled kT/C of Cs, sqrt(kT / 1 pF), which the row ``noise_ktc`` states beside the
   noise at the same two temperatures.
 - The OTA's noise sampled on the summing node when the reset switch opens at the end of phi1.
-  About 58 uV rms sits there, and it reaches the output multiplied by (Cs + c_iss) / Cf = 11,
-  which is about 130 uV input-referred in each output sample. This is calculated in the
-  architecture's noise budget and has not been simulated.
+  The architecture's budget put about 58 uV rms there, reaching the output multiplied by
+  (Cs + c_iss) / Cf = 11 with the first pair's 1.2 pF, about 130 uV input-referred in each
+  output sample. With today's 0.57 pF pair the factor is about 8. The decision_sum bench
+  gives the reset phase's share at each corner (75 uV at tt in the CI run of commit a955d69).
 
 Both are drawn afresh in every phi1, so averaging N output samples reduces them by about
 sqrt(N).
@@ -718,8 +731,8 @@ with KLayout from the GDS that ``make layout`` writes into build/layout, are:
      - Width (um)
      - Height (um)
    * - OTA
-     - 169.6
-     - 307.8
+     - 175.2
+     - 326.4
    * - Trim DAC
      - 482.0
      - 71.6
@@ -737,9 +750,12 @@ The plan was reviewed before design work, the first-cut channel was reviewed by 
 benches, and the revised plan was read again (doc/design_review.rst). Together they found 28
 faults, 12 in the plan, 11 in the first cut (R1 to R11) and 5 in the revised plan (P1 to
 P5). A 29th (M1, the pnp pair's high injection) was found while building the model and is
-closed by the 4 + 32 pair and the row ``temperature_error``. One fault, the reset-switch leakage, was not adopted, because its estimate assumed a
-gate voltage that the switch never sees. The faults that remain open are the drift of a
-frozen code, the decision noise and the supply coupling of the stretch row.
+closed by the 4 + 32 pair and the row ``temperature_error``. The built channel's review added
+findings on the amplifier (S8 to S13, S15, S16, S18, Q3 and Q5), now built, and on the
+calibration, which are still open. One fault, the reset-switch leakage, was not adopted,
+because its estimate assumed a gate voltage that the switch never sees. The faults that
+remain open are the calibration code, the decision-noise estimate and the supply coupling of
+the stretch row.
 
 .. list-table::
    :header-rows: 1
@@ -757,18 +773,19 @@ frozen code, the decision noise and the supply coupling of the stretch row.
    * - Comparator kickback, R3, R8 and P1
      - ``offset_trimmed``, ``calibration_code``
      - Fixed, but ``calibration_code`` is still unmet
-   * - R6 (DAC current taken from the cascode branches)
-     - ``stability``
-     - Fixed, but the drawn OTA's parasitics leave ``stability`` unmet at ff_hot
-   * - Frozen code over temperature and R4
+   * - R6, S8, S9, S11, S12, S13, S16, S18, Q3 and Q5
+     - ``stability``, ``settling``, ``gain``, ``noise``, ``load_after_reset``, the crossings
+       run
+     - Closed
+   * - Frozen code over temperature, R4 and S10
      - ``offset_held``, ``recal``
-     - Open, ``recal`` is the workaround
+     - Closed
    * - Decision noise (two plan faults), R5 and P4
      - ``decision_noise``, ``decision_noise_sum``
-     - Open
-   * - P5 (supply coupling through the pair's bulk)
+     - ``decision_noise`` met, ``decision_noise_sum`` open
+   * - P5 and S15 (supply coupling)
      - ``psrr`` (stretch)
-     - Open
+     - Open at about 31 dB
    * - CPU time of a full code sweep
      - none, the calibration bench sweeps nine codes
      - Closed
@@ -798,7 +815,7 @@ Each plot below names its run in its title.
 
    Input-referred offset before calibration (code 128) and after it, calibration bench with
    the extracted core at the three corners, ten mismatch samples each, from the CI run of
-   commit a7224ba (``make offset-plot`` with that run's spec/values.csv).
+   commit a955d69 (``make offset-plot`` with that run's spec/values.csv).
 
 .. figure:: settling.png
 

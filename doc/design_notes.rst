@@ -4,7 +4,7 @@ Design notes
 Each entry is a failure met while building the channel, with its cause and the fix or its
 present state. The first group comes from the first cut, the second from closing the corners
 and mismatch and from drawing the core, the third from the model, the logic's flow and the
-measurement tests, and the fourth from giving the amplifier its margin. Every figure is from the schematic. It comes from the bench named beside
+measurement tests, and the fourth from giving the amplifier its margin. Figures are from the schematic unless an entry names the extracted core. Each comes from the bench named beside
 it, run with `signoff sim` at tt while designing, or from the CI sign-off run where a corner
 or mismatch samples are named.
 
@@ -553,8 +553,8 @@ the psrr bench prints the vcm path it leaves (about 11 mV/V at 1 MHz).
 
 Supply rejection of the redrawn amplifier
 -----------------------------------------
-With the pair's bulk on its source and the tail's gate filtered, psrr reads about 31 dB at
-ss_cold on the extracted core, where 1.0 dB was the built channel's. The tail's gate follows vdd
+With the pair's bulk on its source and the tail's gate filtered, psrr reads 30.9 dB at
+ss_cold on the extracted core (CI run of a955d69), where 1.0 dB was the built channel's. The tail's gate follows vdd
 to 99.3% at 1 MHz, so the two paths left are the e8 emitter (11 to 15 mV/V through its current
 source's drain junction) and vcm (9 to 11 mV/V, mostly the preamp's gate-to-bulk capacitance).
 The stretch row's 40 dB needs both to fall by about a factor of three.
@@ -568,3 +568,10 @@ ext2spice gives it. fa and fb carried 105 um2 of n+ against 35.6 um2 drawn, src 
 272 um2. Groups now start at zero, reversed fingers swap sides, and such devices share what
 the node's other devices leave. Every net of both drawn blocks now carries its drawn area and
 perimeter, and tests/merge/merge_test.py checks this on a hand-drawn case.
+
+A floating switch gate in the trim bench
+----------------------------------------
+The trim bench holds the amplifier in phi1 with static levels, and when the phi1 load's gate
+rstl joined sc_amp's pins the bench left it unconnected. Its operating points then fell back to
+ngspice's transient solution, and the bench took 193 s at tt in the CI run of a955d69 (its
+figures still held). rstl is now held high like rst, and the bench takes about 56 s a corner.

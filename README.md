@@ -31,42 +31,43 @@ to the transistor channel at every corner.
 
 <!-- results: written by doc/results_table.py -->
 
-From `.ci/run` on a clean clone of commit a7224ba (`signoff run signoff/coetherm.toml`, verdict SIGNOFF OPEN). The OTA, trim DAC and capacitor array are simulated from their extracted layouts, the other blocks from their schematics; signoff's status column says "on the schematic" whenever any block of a run is a schematic. The model rows compare the real-number model with that channel.
+From `.ci/run` on a clean clone of commit a955d69 (`signoff run signoff/coetherm.toml`). Its verdict was SIGNOFF FAIL only because the row decision_noise, met in that run, was still on signoff/pending, which the next commit corrected.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Trim |
 |---|---|---|---|---|---|---|---|---|
-| PTAT output against 5 kT/q ln 8 after calibration, typical | at least -3, at most 3 | 0.38929 | % | tt | 0.38929 | 0.38929 | met on the schematic | after trim |
-| PTAT output against 5 kT/q ln 8 after calibration | at least -3, at most 3 | 0.41464 | % | ss_cold | 0.20021 | 0.41464 | met on the schematic | after trim |
-| Enable to calibrated output, whole channel | at most 30 | 27 | us | ss_cold | 27 | 27 | met on the schematic | after trim |
-| Supply current, schematic | at most 260 | 208.59 | uA | tt | 208.59 | 208.59 | met on the schematic | after trim |
-| Input-referred offset after calibration | at most 250 | 32.707 | uV | tt sample 8 | 0.16117 | 32.707 | met on the schematic | after trim |
-| Input-referred offset after calibration, stretch | at most 120 | 32.707 | uV | tt sample 8 | 0.16117 | 32.707 | met on the schematic (stretch) | after trim |
-| Input-referred offset before calibration, reported | no limit | 350.54 | uV | tt sample 1 | 88.127 | 1122.4 | measured on the schematic (stretch) | before trim, code 128 |
-| Calibration code against the code swept at zero input | at most 1 | 1.9228 | LSB | ss_cold sample 8 | 0.0005534 | 1.9228 | missed on the schematic | after trim |
-| Closed-loop gain, extracted core | at least 4.95, at most 5.05 | 4.9609 | V/V | tt | 4.9609 | 4.9615 | met on the schematic | before trim, code 128 |
-| Error 450 ns into the amplify phase after a 100 mV input step, extracted core | at most 0.1 | 0.097627 | % | ss_cold | 0.024725 | 0.097627 | met on the schematic | before trim, code 128 |
-| Least phase margin of the OTA in each of its feedback configurations | at least 60 | 57.315 | deg | ff_hot | 57.315 | 61.404 | missed on the schematic | before trim, code 128 |
-| Input-referred noise, 100 Hz to 10 MHz, amplify phase, schematic .noise estimate | at most 80 | 76.589 | uV | tt temp=125 | 68.709 | 76.589 | met on the schematic | before trim, code 128 |
+| PTAT output against 5 kT/q ln 8 after calibration, typical | at least -3, at most 3 | 0.78048 | % | tt | 0.78048 | 0.78048 | met on the schematic | after trim |
+| PTAT output against 5 kT/q ln 8 after calibration | at least -3, at most 3 | 0.88028 | % | ss_cold | 0.67307 | 0.88028 | met on the schematic | after trim |
+| Enable to calibrated output, whole channel | at most 30 | 27 | us | tt | 27 | 27 | met on the schematic | after trim |
+| Supply current, schematic | at most 260 | 199.71 | uA | tt | 199.71 | 199.71 | met on the schematic | after trim |
+| Input-referred offset after calibration | at most 250 | 23.43 | uV | tt sample 7 | 0.18062 | 23.43 | met on the schematic | after trim |
+| Input-referred offset after calibration, stretch | at most 120 | 23.43 | uV | tt sample 7 | 0.18062 | 23.43 | met on the schematic (stretch) | after trim |
+| Input-referred offset before calibration, reported | no limit | 766.53 | uV | tt sample 1 | 3.0304 | 766.53 | measured on the schematic (stretch) | before trim, code 128 |
+| Calibration code against the code swept at zero input | at most 1 | 1.1843 | LSB | ss_cold sample 9 | 0.024096 | 1.1843 | missed on the schematic | after trim |
+| Closed-loop gain, extracted core | at least 4.95, at most 5.05 | 4.962 | V/V | ff_hot | 4.962 | 4.9898 | met on the schematic | before trim, code 128 |
+| Error 450 ns into the amplify phase after a 100 mV input step, extracted core | at most 0.1 | 0.061107 | % | ss_cold | 0.0084877 | 0.061107 | met on the schematic | before trim, code 128 |
+| Least phase margin of the OTA in each of its feedback configurations | at least 60 | 70.748 | deg | ff_hot | 70.748 | 76.161 | met on the schematic | before trim, code 128 |
+| Input-referred noise, 100 Hz to 10 MHz, amplify phase, schematic .noise estimate | at most 80 | 68.592 | uV | tt temp=125 | 59.442 | 68.592 | met on the schematic | before trim, code 128 |
 | Sampled kT/C of the sampling capacitor, stated beside the noise | no limit | 64.374 | uV | tt temp=27 | 64.374 | 74.142 | measured on the schematic (stretch) | before trim, code 128 |
-| Trim range at the OTA input, the smaller side of plus and minus | at least 8 | 9.9162 | mV | ss_cold | 9.9162 | 12.009 | met on the schematic | codes 0, 128 and 255 |
-| Supply rejection at 1 MHz, extracted | at least 40 | 1.0026 | dB | ff_hot | 1.0026 | 1.7089 | missed on the schematic (stretch) | before trim, code 128 |
-| Beta-multiplier start-up from zero current to within 1% of its final current | at most 3 | 2.1217 | us | ss_cold | 0.7566 | 2.1217 | met on the schematic | no trim |
-| Temperature error from -40 to 125 C after a one-point trim at 27 C, model | at most 1.5 | 0.15333 | C | ff_hot | 0.050455 | 0.15333 | met on the schematic | after trim, calibrated at each temperature |
-| Model against transistors on the output | at most 1000 | 449.12 | uV | ff_hot | 180.9 | 449.12 | met on the schematic | after trim |
-| Sizing script's gm against ngspice | at most 20 | 2.63 | % | tt | 2.63 | 2.63 | met | no trim |
-| Sizing script's c_iss against ngspice | at most 20 | 3.4 | % | tt | 3.4 | 3.4 | met | no trim |
+| Trim range at the OTA input, the smaller side of plus and minus | at least 8 | 11.422 | mV | ss_cold | 11.422 | 15.704 | met on the schematic | codes 0, 128 and 255 |
+| Supply rejection at 1 MHz, extracted | at least 40 | 30.887 | dB | ss_cold | 30.887 | 33.689 | missed on the schematic (stretch) | before trim, code 128 |
+| Beta-multiplier start-up from zero current to within 1% of its final current | at most 3 | 1.2075 | us | ss_cold | 0.87994 | 1.2075 | met on the schematic | no trim |
+| Temperature error from -40 to 125 C after a one-point trim at 27 C, model | at most 1.5 | 0.26288 | C | ff_hot | 0.077112 | 0.26288 | met on the schematic | after trim, calibrated at each temperature |
+| Model against transistors on the output | at most 1000 | 137.27 | uV | ff_hot | 87.46 | 137.27 | met on the schematic | after trim |
+| Sizing script's gm against ngspice | at most 20 | 0.25 | % | tt | 0.25 | 0.25 | met | no trim |
+| Sizing script's c_iss against ngspice | at most 20 | 3.36 | % | tt | 3.36 | 3.36 | met | no trim |
 | Self-checking bench of the calibration logic | at most 0 | 0 |  | tt | 0 | 0 | met | no trim |
 | Outputs unknown after reset | at most 0 | 0 |  | tt | 0 | 0 | met | no trim |
 | Worst setup slack, slow and fast | at least 0 | 9.316 | ns | tt | 9.316 | 9.316 | met | no trim |
 | Worst hold slack, slow and fast | at least 0 | 0.105 | ns | tt | 0.105 | 0.105 | met | no trim |
 | Routing violations | at most 0 | 0 |  | tt | 0 | 0 | met | no trim |
-| Offset held after a calibration with seeded decision noise, mean and 3 sigma over 20 seeds | at least -250, at most 250 | -305.45 | uV | tt, 3sigma of 20 samples | -305.45 | 246.11 | missed on the schematic | after trim, with decision noise |
-| Input-referred offset after a recalibration at 1.98 V, first calibrated at 1.62 V | at most 250 | 18.466 | uV | tt | 7.9497 | 18.466 | met on the schematic | after a second trim at 1.98 V |
-| Input-referred offset of a code found at 27 C and 1.8 V, held at -40 and 125 C, 1.62 and 1.98 V | at most 250 | 552 | uV | ff_hot sample 2 | 45.571 | 552 | missed on the schematic | after trim, code held from 27 C and 1.8 V |
-| Half a trim step plus 3 sigma of the decision noise left after calibration, from .noise | at most 250 | 281.44 | uV | ff_hot | 207.38 | 281.44 | missed on the schematic | calculated from .noise |
-| Comparator strobe to the next switch edge (e8 opening, e1 opening in calibration, reset closing) | at least 5 | 6.554 | ns | ff_hot | 6.554 | 9.489 | met on the schematic | no trim |
-| Gap between the e1 and e8 switches, both ways | at least 1 | 4.637 | ns | ss_cold | 4.637 | 6.039 | met on the schematic | no trim |
-| Reset switch opening ahead of the e1 switch at the end of phi1 | at least 1 | 2.407 | ns | ff_hot | 2.407 | 4.405 | met on the schematic | no trim |
+| Offset held after a calibration with seeded decision noise, mean and 3 sigma over 20 seeds | at least -250, at most 250 | -170.88 | uV | tt, 3sigma of 20 samples | -170.88 | 135.67 | met on the schematic | after trim, with decision noise |
+| Input-referred offset after a recalibration at 1.98 V, first calibrated at 1.62 V | at most 250 | 9.833 | uV | ss_cold | 5.2608 | 9.833 | met on the schematic | after a second trim at 1.98 V |
+| Input-referred offset of a code found at 27 C and 1.8 V, held at -40 and 125 C, 1.62 and 1.98 V | at most 250 | 93.274 | uV | ff_hot sample 1 | 19.732 | 93.274 | met on the schematic | after trim, code held from 27 C and 1.8 V |
+| Half a trim step plus 3 sigma of the decision noise left after calibration, from .noise | at most 250 | 269.23 | uV | ff_hot | 186.96 | 269.23 | missed on the schematic | calculated from .noise |
+| Comparator strobe to the next switch edge (e8 opening, e1 opening in calibration, reset closing) | at least 5 | 6.597 | ns | ff_hot | 6.597 | 9.511 | met on the schematic | no trim |
+| Gap between the e1 and e8 switches, both ways | at least 1 | 4.91 | ns | ss_cold | 4.91 | 6.1 | met on the schematic | no trim |
+| Reset switch opening ahead of the e1 switch at the end of phi1 | at least 1 | 2.464 | ns | ff_hot | 2.464 | 4.596 | met on the schematic | no trim |
+| Phi1 load switch opening after the reset switch at the end of phi1 | at least 1 | 2.458 | ns | ff_hot | 2.458 | 4.584 | met on the schematic | no trim |
 
 <!-- end of results -->
 
