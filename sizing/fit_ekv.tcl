@@ -133,20 +133,25 @@ proc point_fit {point n ispec} {
     return [list $ic $error $threshold]
 }
 
-proc fit_ispec {points n} {
+# golden-section search of ispec on a log scale for the least of a cost command
+proc search_ispec {cost} {
     set low [expr {log(1e-10)}]
     set high [expr {log(1e-5)}]
     set ratio [expr {(sqrt(5.0) - 1.0) / 2.0}]
     for {set step 0} {$step < 80} {incr step} {
         set c [expr {$high - $ratio * ($high - $low)}]
         set d [expr {$low + $ratio * ($high - $low)}]
-        if {[gm_error $points $n [expr {exp($c)}]] < [gm_error $points $n [expr {exp($d)}]]} {
+        if {[{*}$cost [expr {exp($c)}]] < [{*}$cost [expr {exp($d)}]]} {
             set high $d
         } else {
             set low $c
         }
     }
     return [expr {exp(($low + $high) / 2.0)}]
+}
+
+proc fit_ispec {points n} {
+    return [search_ispec [list gm_error $points $n]]
 }
 
 proc median {values} {
@@ -171,22 +176,12 @@ proc best_n {points ispec} {
 }
 
 proc fit_n_ispec {points} {
-    set low [expr {log(1e-10)}]
-    set high [expr {log(1e-5)}]
-    set ratio [expr {(sqrt(5.0) - 1.0) / 2.0}]
-    for {set step 0} {$step < 80} {incr step} {
-        set c [expr {$high - $ratio * ($high - $low)}]
-        set d [expr {$low + $ratio * ($high - $low)}]
-        set error_c [gm_error $points [best_n $points [expr {exp($c)}]] [expr {exp($c)}]]
-        set error_d [gm_error $points [best_n $points [expr {exp($d)}]] [expr {exp($d)}]]
-        if {$error_c < $error_d} {
-            set high $d
-        } else {
-            set low $c
-        }
-    }
-    set ispec [expr {exp(($low + $high) / 2.0)}]
+    set ispec [search_ispec [list gm_error_best_n $points]]
     return [list [best_n $points $ispec] $ispec]
+}
+
+proc gm_error_best_n {points ispec} {
+    return [gm_error $points [best_n $points $ispec] $ispec]
 }
 
 proc sweep_points {length bulk} {
