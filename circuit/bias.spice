@@ -89,10 +89,10 @@ xm16 ibp vbn vss vss sky130_fd_pr__nfet_01v8 w=6 l=8 ad=1.74 as=1.74 pd=12.58 ps
 xm17 vbr vbn vss vss sky130_fd_pr__nfet_01v8 w=6 l=8 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xm18 vbr vbr vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 nf=2 ad=4.64 as=4.64 pd=33.2 ps=33.2
 xd11 vbr en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xrt vbr vbt vss sky130_fd_pr__res_high_po_0p35 l=880
+xrt vbr vbt vss sky130_fd_pr__res_high_po_0p35 l=880 $ about 0.8 Mohm into 9 pF
 xct vdd vbt vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=20 nf=2 ad=2.9 as=5.8 pd=21.2 ps=42.3
 
-* filter bypass for the first 4 us or so after en
+* filter bypass for about 5 us after en
 * The filter's 8 us time constant would hold the tail off through the settle cycles. A timer of
 * 0.25 uA from vbp into 3.2 pF opens the bypass about 3 us after the core has started, when
 * vbr has settled. Its small channel charge moves vbt by about 0.2 mV when it opens.

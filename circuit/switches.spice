@@ -26,7 +26,7 @@ xrin rstb rst vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=
 * It sets the unity-gain loop's crossover in phi1 near 11 MHz, while the amplify phase keeps its
 * own bandwidth. Its switch opens after the reset switch, so its channel charge lands on out
 * once the summing node is isolated, and the amplify phase removes it.
-xl out rstl lo vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xl out rstl lo vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ near 0.5 kohm, zero far above 11 MHz
 xcl lo vss sky130_fd_pr__cap_mim_m3_1 w=42 l=42
 
 * wire loads, estimated
