@@ -180,9 +180,8 @@ gates nothing.
 
 .. specification table: written by doc/datasheet_table.py
 
-From ``signoff run signoff/coetherm.toml`` in ``.ci/run`` on a clean clone of commit a955d69
-(verdict SIGNOFF FAIL only because the met row decision_noise was still on signoff/pending,
-which the next commit corrected).
+From ``signoff run signoff/coetherm.toml`` in ``.ci/run`` on a clean clone of commit 342f2fe
+(verdict SIGNOFF OPEN).
 
 .. list-table::
    :header-rows: 1
@@ -345,9 +344,9 @@ which the next commit corrected).
    * - ``trim_span``
      - Trim range at the OTA input, the smaller side of plus and minus
      - at least 8
-     - 13.601
-     - 11.422
-     - 15.704
+     - 13.611
+     - 11.434
+     - 15.71
      - mV
      - trim
      - extracted core

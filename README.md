@@ -31,7 +31,7 @@ to the transistor channel at every corner.
 
 <!-- results: written by doc/results_table.py -->
 
-From `.ci/run` on a clean clone of commit a955d69 (`signoff run signoff/coetherm.toml`). Its verdict was SIGNOFF FAIL only because the row decision_noise, met in that run, was still on signoff/pending, which the next commit corrected.
+From `.ci/run` on a clean clone of commit 342f2fe (`signoff run signoff/coetherm.toml`, verdict SIGNOFF OPEN).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Trim |
 |---|---|---|---|---|---|---|---|---|
@@ -48,7 +48,7 @@ From `.ci/run` on a clean clone of commit a955d69 (`signoff run signoff/coetherm
 | Least phase margin of the OTA in each of its feedback configurations | at least 60 | 70.748 | deg | ff_hot | 70.748 | 76.161 | met on the schematic | before trim, code 128 |
 | Input-referred noise, 100 Hz to 10 MHz, amplify phase, schematic .noise estimate | at most 80 | 68.592 | uV | tt temp=125 | 59.442 | 68.592 | met on the schematic | before trim, code 128 |
 | Sampled kT/C of the sampling capacitor, stated beside the noise | no limit | 64.374 | uV | tt temp=27 | 64.374 | 74.142 | measured on the schematic (stretch) | before trim, code 128 |
-| Trim range at the OTA input, the smaller side of plus and minus | at least 8 | 11.422 | mV | ss_cold | 11.422 | 15.704 | met on the schematic | codes 0, 128 and 255 |
+| Trim range at the OTA input, the smaller side of plus and minus | at least 8 | 11.434 | mV | ss_cold | 11.434 | 15.71 | met on the schematic | codes 0, 128 and 255 |
 | Supply rejection at 1 MHz, extracted | at least 40 | 30.887 | dB | ss_cold | 30.887 | 33.689 | missed on the schematic (stretch) | before trim, code 128 |
 | Beta-multiplier start-up from zero current to within 1% of its final current | at most 3 | 1.2075 | us | ss_cold | 0.87994 | 1.2075 | met on the schematic | no trim |
 | Temperature error from -40 to 125 C after a one-point trim at 27 C, model | at most 1.5 | 0.26288 | C | ff_hot | 0.077112 | 0.26288 | met on the schematic | after trim, calibrated at each temperature |
