@@ -22,11 +22,7 @@ rready ready 0 1k
 xph phi1 phi2 cal ready s1 s1b s8 s8b rst rstl strobe clkl vdd 0 phase_drivers
 xamp e1 e8 vcm out s1 s1b s8 s8b rst rstl t0 t1 t2 t3 t4 t5 t6 t7 vbp vbt vbpd vdd 0 sc_amp
 
-* The summing node holds charge in phi2 and has no DC path. A 1 TH inductor from out sets its
-* operating point at the output's, as the reset phase does, and opens above a fraction of a
-* hertz; a resistor large enough for that would let the junction leakage on x at 125 C pull
-* the operating point away.
-ldcx out xamp.x 1e12
+.include $ROOT/benches/include/summing_dc.inc
 
 * next stages
 cadc out 0 2p
