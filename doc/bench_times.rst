@@ -105,6 +105,6 @@ rstl held high it takes about 56 s a corner (`signoff sim` at the three corners)
 That CI run took 29.7 minutes on 8 cores (1782 s), with 22.3 minutes in the specification
 check and 3.3 minutes in the faults. It also runs `make sim` first now, which the earlier
 runs did not. The next run, on commit 342f2fe with rstl held in the trim bench, took 28.2
-minutes (1691 s) with the same figures but the trim span's. The run on commit a7224ba took 25.8 minutes, the run on
+minutes (1691 s), and its figures equal that run's except the trim span. The run on commit a7224ba took 25.8 minutes, the run on
 commit 604e58f 31.2 minutes, and the run on commit a9a46fb, before the model, the logic's
 benches, the flow and the faults, 26.8 minutes.
