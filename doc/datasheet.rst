@@ -70,7 +70,9 @@ The pins are listed in the order of the ``coetherm`` subcircuit in circuit/coeth
      - 1.62 to 1.98 V
    * - en
      - input
-     - Enable, active high. Low powers the bias down and resets the logic at once.
+     - Enable, active high. Must be low while vdd ramps up, because the logic has no
+       power-on reset. Calibration starts when en rises. Low powers the bias down and resets
+       the logic at once.
    * - recal
      - input
      - A rising edge reruns the calibration without powering down.
@@ -575,8 +577,9 @@ Calibration
 
 The calibration logic (rtl/coetherm_cal.sv) is clocked by a copy of phi1 delayed by about
 20 ns, so one clock cycle is 1 us. While it runs, the signal ``cal`` routes e1 to both
-phases, so the amplifier sees zero input and out stays near vcm. The sequence after ``en``
-rises is:
+phases, so the amplifier sees zero input and out stays near vcm. A part that powers up with
+``en`` already high can raise ``ready`` on an arbitrary code, and keeps it until ``recal``
+rises or ``en`` falls. The sequence after ``en`` rises is:
 
 .. list-table::
    :header-rows: 1

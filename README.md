@@ -129,7 +129,7 @@ signed off. SIGNOFF OPEN means that everything that failed is on the pending lis
 | Pin | Direction | Description |
 |---|---|---|
 | vdd, vss | supply | 1.62 to 1.98 V |
-| en | input | Enable, active high. Low powers the bias down and resets the logic. |
+| en | input | Enable, active high. Must be low while vdd ramps up, because the logic has no power-on reset. Calibration starts when en rises. Low powers the bias down and resets the logic at once. |
 | recal | input | A rising edge reruns the calibration; `ready` is low until the new code is held |
 | phi1, phi2 | input | 1 MHz non-overlapping clock, 490 ns phases, 10 ns gaps |
 | vcm | input | 0.45 V reference, decoupled on chip |
